@@ -1,0 +1,40 @@
+# ---------------------------------------------------------------------------
+# Makefile   Pictrio netlists, figures and checks
+# ---------------------------------------------------------------------------
+
+BLOCKS   := mixer_core transconductor lo_buffer bias if_buffer
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON   ?= python3
+
+.PHONY: all netlists sim check test signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem can exit non-zero on a correct netlist, so the log and the file decide
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@rm -f $@
+	-xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/xschem $< > build/xschem/$*.log 2>&1
+	@if grep -qiE '^(error|fatal)' build/xschem/$*.log; then cat build/xschem/$*.log; exit 1; fi
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* to $@"; cat build/xschem/$*.log; exit 1; }
+
+sim: netlists
+	@for bench in conversion_gain noise offset bias_startup lo_loop enable; do \
+		signoff sim signoff/pictrio.toml $$bench --corner tt || exit 1; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+check: netlists test signoff
+
+clean:
+	rm -rf build

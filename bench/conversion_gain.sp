@@ -1,0 +1,62 @@
+* conversion_gain: Pictrio conversion gain, power and section-node margin
+* ---------------------------------------------------------------------------
+* conversion_gain.sp   Conversion gain, power, node margin, LO ripple
+* ---------------------------------------------------------------------------
+
+.include spice/pictrio.spice
+
+* defaults for a run by hand; sign-off sets its own
+.param vdd=1.35
+.param ic1=1.0 ic2=1.0 ic3=1.0 ic4=1.0
+
+* supply and enable
+vdd  vdd 0 {vdd}
+ven  ens 0 pwl(0 {vdd} 1 {vdd})
+ren  ens en 1k
+
+* RF, -30 dBm available from 100 ohm differential
+vrfp srcp 0 dc 0 sin(0 14.142m 1.452g)
+vrfn srcn 0 dc 0 sin(0 -14.142m 1.452g)
+rrfp srcp rfp 50
+rrfn srcn rfn 50
+
+* LO, 0 dBm available from 100 ohm differential
+vlop lsp 0 dc 0 sin(0 0.4472 1.45g)
+vlon lsn 0 dc 0 sin(0 -0.4472 1.45g)
+rlop lsp lop 50
+rlon lsn lon 50
+
+* device under test and IF load
+xdut vdd 0 en rfp rfn lop lon ifp ifn pictrio
+rlp  ifp 0 10k
+rln  ifn 0 10k
+clp  ifp 0 1p
+cln  ifn 0 1p
+
+* Second pass starts the section nodes at their running mean, so the
+* coupling capacitors begin at their steady charge.
+.ic v(xdut.c1)={ic1} v(xdut.c2)={ic2} v(xdut.c3)={ic3} v(xdut.c4)={ic4}
+
+.control
+set num_threads=1
+
+* first pass
+tran 20p 300n 0 20p
+meas tran mean1 avg v(xdut.c1) from=100n to=300n
+meas tran mean2 avg v(xdut.c2) from=100n to=300n
+meas tran mean3 avg v(xdut.c3) from=100n to=300n
+meas tran mean4 avg v(xdut.c4) from=100n to=300n
+alterparam ic1=$&mean1
+alterparam ic2=$&mean2
+alterparam ic3=$&mean3
+alterparam ic4=$&mean4
+reset
+
+* second pass, window 200 ns to 700 ns
+tran 20p 700n 0 20p
+set wr_singlescale
+set wr_vecnames
+wrdata tone.txt v(srcp) v(srcn) v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.xgm.gn1) v(xdut.xgm.gn2) v(xdut.xgm.gn3) v(xdut.xgm.gn4) v(xdut.xgm.gp1) v(xdut.xgm.gp2) v(xdut.xgm.gp3) v(xdut.xgm.gp4) i(vdd)
+.endc
+
+.end

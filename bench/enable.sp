@@ -1,0 +1,95 @@
+* enable: Pictrio current with EN low, and readiness after EN rises
+* ---------------------------------------------------------------------------
+* enable.sp   EN-low supply current and ready time after EN
+* ---------------------------------------------------------------------------
+
+.include spice/pictrio.spice
+
+* defaults for a run by hand; sign-off sets its own
+.param vdd=1.35
+
+* EN rises at 0.5 us in 5 ns when enabled; the LO runs when alo is set
+.param enabled=0 alo=0
+vdd  vdd 0 {vdd}
+ven  ens 0 pwl(0 0 0.5u 0 0.505u {vdd*enabled})
+ren  ens en 1k
+
+* RF source idle
+vrfp srcp 0 0
+vrfn srcn 0 0
+rrfp srcp rfp 50
+rrfn srcn rfn 50
+
+* LO, 0 dBm available from 100 ohm differential
+vlop lsp 0 dc 0 sin(0 {alo} 1.45g)
+vlon lsn 0 dc 0 sin(0 {-alo} 1.45g)
+rlop lsp lop 50
+rlon lsn lon 50
+
+* device under test and IF load
+xdut vdd 0 en rfp rfn lop lon ifp ifn pictrio
+rlp  ifp 0 10k
+rln  ifn 0 10k
+clp  ifp 0 1p
+cln  ifn 0 1p
+
+.control
+set num_threads=1
+
+* EN low, LO idle: supply current from a transient
+tran 1n 2u 0 10n
+meas tran idle avg i(vdd) from=1u to=2u
+let off_current_ua = -idle*1e6
+print off_current_ua
+
+* final values with EN high
+alterparam enabled=1
+reset
+op
+set opplot = $curplot
+let final = vector(18)
+let i = 0
+foreach node xdut.vbn xdut.vbp xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4
+  let final[i] = v($node)
+  let i = i + 1
+end
+
+* EN rising with the LO running
+alterparam alo=0.4472
+reset
+tran 20p 4u 0 20p
+
+* steady nodes: the last time each crosses the 2 % band; a node that
+* never crosses it is taken as settled from the edge, unless it ends outside
+let ready = 0.5u
+let i = 0
+foreach node xdut.vbn xdut.vbp xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn
+  let target = {$opplot}.final[i]
+  let deviation = abs(v($node) - target)/abs(target)
+  let left = 0.5u
+  meas tran left when deviation=0.02 cross=last
+  meas tran ending find deviation at=4u
+  let ready = (left gt ready)*left + (left le ready)*ready + (ending gt 0.02)*1
+  let i = i + 1
+end
+
+* pair gates carry LO ripple, so their mean over ten LO periods is
+* checked every 0.1 us
+let check = 0.6u
+while check lt 3.9u
+  let i = 10
+  foreach node xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4
+    let target = {$opplot}.final[i]
+    let ending = check + 10/1.45g
+    meas tran level avg v($node) from=$&check to=$&ending
+    let late = abs(level - target)/abs(target) gt 0.02
+    let ready = (late*check gt ready)*check + (late*check le ready)*ready
+    let i = i + 1
+  end
+  let check = check + 0.1u
+end
+let ready_us = (ready - 0.5u)*1e6
+print ready_us
+.endc
+
+.end

@@ -1,0 +1,80 @@
+.. ---------------------------------------------------------------------------
+.. design_notes.rst   Design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+====================
+Pictrio design notes
+====================
+
+Each note records a failure met while designing, its cause and its fix. Figures come
+from schematic simulations at tt, 1.35 V and 27 C unless a note says otherwise. Runs
+marked scratch used ideal bias sources or an ideal LO in place of the blocks that did not
+exist yet, and are not part of the project.
+
+1. Transconductor
+=================
+
+1.1 PMOS diode load and unequal pair currents
+---------------------------------------------
+
+The first cut (scratch, four sections with ideal LO at the load gates) had pairs carrying
+unequal NMOS and PMOS currents into a PMOS diode load. With 0.42 V of LO ripple at the
+pair gates the devices rectified the ripple, OUTP rose from 0.90 V to 1.24 V and the
+differential gain to OUTP was -0.2 dB. The pairs are now equal-k complementary inverters
+biased at their own trip point, loaded by complementary (NMOS and PMOS) diodes with equal
+k. The current of such a pair is odd about its bias, so a symmetric ripple leaves no DC,
+and the load is linear while both of its devices conduct. The same scratch run then gave
+15.8 dB to OUTP with OUTP at 0.82 V.
+
+1.2 Pseudo-resistor wells at VDD
+--------------------------------
+
+With the wells of the pseudo-resistors and of the fast-settle switches on VDD, the
+junction leakage of their diffusions into the well outweighed the pseudo-resistor and
+pulled every pair gate to 1.14 V to 1.26 V at the operating point. OUTP fell to 0.13 V.
+Each well now sits on the device's own source, on the bias side for the switches, so the
+leakage flows toward the bias. The gates then sat within 10 uV of VGN and VGP.
+
+1.3 Noise of the load enable foot
+---------------------------------
+
+The first enable foot under each NMOS diode load was a 4/0.15 nfet_01v8 at a gate voltage
+of only VGN. Its channel noise was the largest single contributor in the frozen-LO
+noise run (10.7 nV/sqrt(Hz) at the IF output of 17.8 nV/sqrt(Hz)). It is now 20/0.15.
+
+2. Mixer core and IF buffer
+===========================
+
+2.1 Section node margin
+-----------------------
+
+With VBP at 0.35 V and the LO buffer's full swing on the load gates (scratch, ideal bias),
+the section nodes fell to 0.16 V at the LO peak, below the RF device's saturation
+voltage. At 0.30 V the lowest node was 0.29 V and the gain rose by 1.5 dB to 16.1 dB,
+so the bias targets VDD - VBP near 1.05 V.
+
+2.2 Follower gain
+-----------------
+
+A 20/1 follower lost 2.3 dB into 10 kohm and 1 pF. A 40/0.5 follower keeps the same
+20 um2 for offset and loses 1.6 dB.
+
+3. Benches
+==========
+
+3.1 Coupling capacitors start at the wrong charge
+-------------------------------------------------
+
+Started from the operating point alone, the section nodes settle about 0.15 V lower once
+the LO runs, and the pair-gate coupling capacitors carry that step for milliseconds. In
+scratch, OUTP moved from 0.80 V to 1.12 V and the gain to OUTP fell to 5.6 dB. Every LO
+transient now runs twice, the second pass starting the section nodes at their measured
+mean with ``.ic``.
+
+3.2 Hold branches that were not open
+------------------------------------
+
+The frozen-state holds of the noise deck were first open through 1 Tohm to a 0 V source.
+The pseudo-resistors are of the same order near zero bias, so the holds dragged the pair
+gates down during the gain transient, which then read -29 dB. The holds are now 10 Pohm,
+and each hold source is first set to its node's operating point.

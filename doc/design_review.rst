@@ -1,0 +1,127 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   Findings of the plan review and their cover
+.. ---------------------------------------------------------------------------
+
+=====================
+Pictrio design review
+=====================
+
+1. Method
+=========
+
+The plan was reviewed on paper before any design work by reviewers who had only the
+requirements and the plan. Each finding below came with a failing case worked by hand
+against the kit's model files. A second review of the same plan later added the cases
+S1 to S4. No limit was eased in answer to any finding.
+
+2. Findings
+===========
+
+The table gives each failing case, its severity, the fix taken into the design, and the
+bench, figure or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The gain budget had no pole at the section node. Two coupled pair gates put 0.40 pF
+       on each node, so the node pole at 1452 MHz cost 6 to 10 dB.
+     - The pole is a line of the gain budget. Each pair is small (2/0.15 NMOS, 16/0.35
+       PMOS) behind coupling capacitors ten times its gates.
+     - ``conversion_gain.gain_db`` (row gain_typical)
+   * - R2
+     - high
+     - Square switching of the PMOS load was assumed. A load near cut-off cannot carry the
+       RF device current, so the node collapses and the RF device leaves saturation.
+     - The load follows the LO nearly sinusoidally. VBP and the LO coupling keep the node
+       above the RF device's saturation voltage over the cycle.
+     - ``conversion_gain.node_min_v`` at every corner
+   * - R3
+     - high
+     - The offset budget used one mismatch coefficient for every device, and the pairs and
+       loads alone gave 22 to 24 mV at 3 sigma.
+     - OUTP and OUTN are AC-coupled into the followers, so only the followers, sinks and
+       their gate bias remain after the last coupling. Followers and sinks are 20 um2.
+     - ``offset.offset_mv``, 30 samples at tt (row offset)
+   * - R4
+     - high
+     - Frozen-LO noise decks that held the LO pins at an instant's value bypassed the LO
+       coupling and railed the inverters.
+     - A frozen instant is a state. Every node with LO-rate swing is sampled from the gain
+       transient and held through 1 H, with the LO pins idle. The deck reports the worst
+       hold miss and the instants with an RF device out of saturation.
+     - ``noise.nf_ssb_db``, ``noise.hold_miss_mv`` (row noise_hold), pytest cases for the
+       noise-figure arithmetic
+   * - R5
+     - high
+     - AC-coupled gates settle over hundreds of microseconds, so the IF path stayed dead
+       long after power-up and after EN, while the bias lines looked settled.
+     - The SETTLE one-shot closes fast-settle switches across every coupling bias element
+       after power-up and after EN rises. The start-up bench checks every bias point,
+       pair and follower gates included.
+     - ``bias_startup.error_pct``, ``enable.ready_us`` (row ready)
+   * - R6
+     - high
+     - With EN low the IP drew about 0.25 mA through its followers, diode loads and a
+       shunt-disabled inverter.
+     - Standard-threshold drain switches in the followers, an enable foot under each
+       diode load, a footer and a switched feedback resistor in the LO buffer.
+     - ``enable.off_current_ua`` (row off_current at tt, printed at every corner)
+   * - R7
+     - high
+     - A static model fitted from DC sweeps visits states that the running circuit never
+       visits, and has no node pole.
+     - Each model section stores charge at its node, with currents fitted with the node
+       forced and the capacitance from an AC run.
+     - ``model.gain_error_db`` (the model is not built yet, so the row is pending)
+   * - R8
+     - high
+     - LO ripple at a section node reaches the pair gates, and no pair bias kept both
+       devices saturated at the ripple peak at ss -20 C and 1.26 V.
+     - The pairs are equal-k complementary inverters biased at their own trip point, into
+       complementary diode loads. Their current is odd about the bias, so the ripple
+       leaves no DC at OUTP and OUTN, and the LO fundamental cancels between the two
+       pairs on each output.
+     - ``conversion_gain.ripple_mv`` and the gain row at 1.26 V
+   * - R9
+     - medium
+     - The pair gate resistor was sized from a noise share about 100 times too tight, and as
+       xhigh_po it would be 13.6 mm long.
+     - Each gate is biased through an anti-series MOS pseudo-resistor with a fast-settle
+       switch. xhigh_po is not used.
+     - ``noise.nf_ssb_db``
+   * - S1
+     - high
+     - LO ripple across a one-sided pseudo-resistor is rectified and moves the gate by
+       about 150 mV over milliseconds, which no short bench sees.
+     - The pseudo-resistors are two diode-connected PMOS in anti-series with their wells
+       on their own sources, so the element is odd in voltage and pumps no net charge
+       from a symmetric ripple.
+     - still open: no bench runs the milliseconds that the drift would take
+   * - S2
+     - high
+     - RF gate bias resistors add their 2 MHz noise in the frozen-LO estimate as if it
+       were at 1452 MHz.
+     - One gate node per RF pin (so the resistor noise reaches OUTP and OUTN alike), 21 kohm
+       poly resistors, and in the noise deck only the RF coupling scaled by 726. RF and
+       PMOS gates are in the start-up check.
+     - ``noise.nf_ssb_db``, ``bias_startup.error_pct``
+   * - S3
+     - high
+     - A square-law PMOS diode load limits IIP3 to about -15 dBm at the planned gain.
+     - The load is a complementary diode pair with equal k, whose current is linear in
+       voltage while both devices conduct.
+     - ``model.iip3_dbm`` (pending with the model)
+   * - S4
+     - medium
+     - The noise budget omitted signal losses and understated the pair noise, so the
+       15 dB row has no margin.
+     - The noise figure is measured, and the design notes keep the budget against it.
+     - ``noise.nf_ssb_db`` at every corner

@@ -1,0 +1,268 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {---------------------------------------------------------------------------
+transconductor.sch   Complementary output pairs and diode loads
+---------------------------------------------------------------------------} -600 -900 0 0 0.3 0.3 {}
+T {ports} -600 -700 0 0 0.3 0.3 {}
+C {iopin.sym} -560 -660 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -560 -630 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -560 -600 0 0 {name=p3 lab=C1}
+C {iopin.sym} -560 -570 0 0 {name=p4 lab=C2}
+C {iopin.sym} -560 -540 0 0 {name=p5 lab=C3}
+C {iopin.sym} -560 -510 0 0 {name=p6 lab=C4}
+C {iopin.sym} -560 -480 0 0 {name=p7 lab=VGN}
+C {iopin.sym} -560 -450 0 0 {name=p8 lab=VGP}
+C {iopin.sym} -560 -420 0 0 {name=p9 lab=SETTLE}
+C {iopin.sym} -560 -390 0 0 {name=p10 lab=OUTP}
+C {iopin.sym} -560 -360 0 0 {name=p11 lab=OUTN}
+T {gate coupling} -200 -760 0 0 0.3 0.3 {}
+T {0.1 pF, over 10 times the 2/0.15 NMOS gate} -200 -730 0 0 0.2 0.2 {}
+T {0.5 pF, over 10 times the 16/0.35 PMOS gate} -200 -710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -160 -620 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} -160 -650 0 0 {name=l1 lab=C1}
+C {lab_pin.sym} -160 -590 0 0 {name=l2 lab=GN1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -80 -620 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} -80 -650 0 0 {name=l3 lab=C1}
+C {lab_pin.sym} -80 -590 0 0 {name=l4 lab=GP1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -620 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -650 0 0 {name=l5 lab=C2}
+C {lab_pin.sym} 0 -590 0 0 {name=l6 lab=GN2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -620 0 0 {name=C4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 80 -650 0 0 {name=l7 lab=C2}
+C {lab_pin.sym} 80 -590 0 0 {name=l8 lab=GP2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -620 0 0 {name=C5 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 160 -650 0 0 {name=l9 lab=C3}
+C {lab_pin.sym} 160 -590 0 0 {name=l10 lab=GN3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -620 0 0 {name=C6 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 240 -650 0 0 {name=l11 lab=C3}
+C {lab_pin.sym} 240 -590 0 0 {name=l12 lab=GP3}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -620 0 0 {name=C7 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 320 -650 0 0 {name=l13 lab=C4}
+C {lab_pin.sym} 320 -590 0 0 {name=l14 lab=GN4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -620 0 0 {name=C8 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 -650 0 0 {name=l15 lab=C4}
+C {lab_pin.sym} 400 -590 0 0 {name=l16 lab=GP4}
+T {complementary pairs} -200 -520 0 0 0.3 0.3 {}
+T {equal k: 2/0.15 NMOS against 16/0.35 PMOS, so the pair
+is odd about its bias and LO ripple at the gates leaves no DC} -200 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 -300 0 0 {name=M1 L=0.15 W=2 nf=1 model=nfet_01v8_lvt}
+C {lab_pin.sym} -120 -330 0 1 {name=l17 lab=OUTP}
+C {lab_pin.sym} -160 -300 0 0 {name=l18 lab=GN1}
+C {lab_pin.sym} -120 -270 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} -120 -300 0 1 {name=l20 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -140 -400 0 0 {name=M2 L=0.35 W=16 nf=2 model=pfet_01v8_lvt}
+C {lab_pin.sym} -120 -430 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} -160 -400 0 0 {name=l22 lab=GP1}
+C {lab_pin.sym} -120 -370 0 1 {name=l23 lab=OUTP}
+C {lab_pin.sym} -120 -400 0 1 {name=l24 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 -300 0 0 {name=M3 L=0.15 W=2 nf=1 model=nfet_01v8_lvt}
+C {lab_pin.sym} 40 -330 0 1 {name=l25 lab=OUTP}
+C {lab_pin.sym} 0 -300 0 0 {name=l26 lab=GN2}
+C {lab_pin.sym} 40 -270 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 40 -300 0 1 {name=l28 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 -400 0 0 {name=M4 L=0.35 W=16 nf=2 model=pfet_01v8_lvt}
+C {lab_pin.sym} 40 -430 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 0 -400 0 0 {name=l30 lab=GP2}
+C {lab_pin.sym} 40 -370 0 1 {name=l31 lab=OUTP}
+C {lab_pin.sym} 40 -400 0 1 {name=l32 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 -300 0 0 {name=M5 L=0.15 W=2 nf=1 model=nfet_01v8_lvt}
+C {lab_pin.sym} 200 -330 0 1 {name=l33 lab=OUTN}
+C {lab_pin.sym} 160 -300 0 0 {name=l34 lab=GN3}
+C {lab_pin.sym} 200 -270 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 200 -300 0 1 {name=l36 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -400 0 0 {name=M6 L=0.35 W=16 nf=2 model=pfet_01v8_lvt}
+C {lab_pin.sym} 200 -430 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 160 -400 0 0 {name=l38 lab=GP3}
+C {lab_pin.sym} 200 -370 0 1 {name=l39 lab=OUTN}
+C {lab_pin.sym} 200 -400 0 1 {name=l40 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 -300 0 0 {name=M7 L=0.15 W=2 nf=1 model=nfet_01v8_lvt}
+C {lab_pin.sym} 360 -330 0 1 {name=l41 lab=OUTN}
+C {lab_pin.sym} 320 -300 0 0 {name=l42 lab=GN4}
+C {lab_pin.sym} 360 -270 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 360 -300 0 1 {name=l44 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -400 0 0 {name=M8 L=0.35 W=16 nf=2 model=pfet_01v8_lvt}
+C {lab_pin.sym} 360 -430 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 320 -400 0 0 {name=l46 lab=GP4}
+C {lab_pin.sym} 360 -370 0 1 {name=l47 lab=OUTN}
+C {lab_pin.sym} 360 -400 0 1 {name=l48 lab=VDD}
+T {gate bias elements} -200 -200 0 0 0.3 0.3 {}
+T {anti-series pfet_01v8 pseudo-resistors, wells on their sources, far above 150 Mohm
+near zero bias and odd in voltage, so gate ripple pumps no charge} -200 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -140 -60 0 0 {name=M9 L=1 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} -120 -90 0 1 {name=l49 lab=GN1}
+C {lab_pin.sym} -160 -60 0 0 {name=l50 lab=XN1}
+C {lab_pin.sym} -120 -30 0 1 {name=l51 lab=XN1}
+C {lab_pin.sym} -120 -60 0 1 {name=l52 lab=GN1}
+C {sky130_fd_pr/pfet_01v8.sym} -140 40 0 0 {name=M10 L=1 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} -120 10 0 1 {name=l53 lab=VGN}
+C {lab_pin.sym} -160 40 0 0 {name=l54 lab=XN1}
+C {lab_pin.sym} -120 70 0 1 {name=l55 lab=XN1}
+C {lab_pin.sym} -120 40 0 1 {name=l56 lab=VGN}
+C {sky130_fd_pr/pfet_01v8.sym} 20 -60 0 0 {name=M11 L=1 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 40 -90 0 1 {name=l57 lab=GP1}
+C {lab_pin.sym} 0 -60 0 0 {name=l58 lab=XP1}
+C {lab_pin.sym} 40 -30 0 1 {name=l59 lab=XP1}
+C {lab_pin.sym} 40 -60 0 1 {name=l60 lab=GP1}
+C {sky130_fd_pr/pfet_01v8.sym} 20 40 0 0 {name=M12 L=1 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 40 10 0 1 {name=l61 lab=VGP}
+C {lab_pin.sym} 0 40 0 0 {name=l62 lab=XP1}
+C {lab_pin.sym} 40 70 0 1 {name=l63 lab=XP1}
+C {lab_pin.sym} 40 40 0 1 {name=l64 lab=VGP}
+C {sky130_fd_pr/pfet_01v8.sym} 180 -60 0 0 {name=M13 L=1 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 200 -90 0 1 {name=l65 lab=GN2}
+C {lab_pin.sym} 160 -60 0 0 {name=l66 lab=XN2}
+C {lab_pin.sym} 200 -30 0 1 {name=l67 lab=XN2}
+C {lab_pin.sym} 200 -60 0 1 {name=l68 lab=GN2}
+C {sky130_fd_pr/pfet_01v8.sym} 180 40 0 0 {name=M14 L=1 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 200 10 0 1 {name=l69 lab=VGN}
+C {lab_pin.sym} 160 40 0 0 {name=l70 lab=XN2}
+C {lab_pin.sym} 200 70 0 1 {name=l71 lab=XN2}
+C {lab_pin.sym} 200 40 0 1 {name=l72 lab=VGN}
+C {sky130_fd_pr/pfet_01v8.sym} 340 -60 0 0 {name=M15 L=1 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 360 -90 0 1 {name=l73 lab=GP2}
+C {lab_pin.sym} 320 -60 0 0 {name=l74 lab=XP2}
+C {lab_pin.sym} 360 -30 0 1 {name=l75 lab=XP2}
+C {lab_pin.sym} 360 -60 0 1 {name=l76 lab=GP2}
+C {sky130_fd_pr/pfet_01v8.sym} 340 40 0 0 {name=M16 L=1 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 360 10 0 1 {name=l77 lab=VGP}
+C {lab_pin.sym} 320 40 0 0 {name=l78 lab=XP2}
+C {lab_pin.sym} 360 70 0 1 {name=l79 lab=XP2}
+C {lab_pin.sym} 360 40 0 1 {name=l80 lab=VGP}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -60 0 0 {name=M17 L=1 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 520 -90 0 1 {name=l81 lab=GN3}
+C {lab_pin.sym} 480 -60 0 0 {name=l82 lab=XN3}
+C {lab_pin.sym} 520 -30 0 1 {name=l83 lab=XN3}
+C {lab_pin.sym} 520 -60 0 1 {name=l84 lab=GN3}
+C {sky130_fd_pr/pfet_01v8.sym} 500 40 0 0 {name=M18 L=1 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 520 10 0 1 {name=l85 lab=VGN}
+C {lab_pin.sym} 480 40 0 0 {name=l86 lab=XN3}
+C {lab_pin.sym} 520 70 0 1 {name=l87 lab=XN3}
+C {lab_pin.sym} 520 40 0 1 {name=l88 lab=VGN}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -60 0 0 {name=M19 L=1 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 680 -90 0 1 {name=l89 lab=GP3}
+C {lab_pin.sym} 640 -60 0 0 {name=l90 lab=XP3}
+C {lab_pin.sym} 680 -30 0 1 {name=l91 lab=XP3}
+C {lab_pin.sym} 680 -60 0 1 {name=l92 lab=GP3}
+C {sky130_fd_pr/pfet_01v8.sym} 660 40 0 0 {name=M20 L=1 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 680 10 0 1 {name=l93 lab=VGP}
+C {lab_pin.sym} 640 40 0 0 {name=l94 lab=XP3}
+C {lab_pin.sym} 680 70 0 1 {name=l95 lab=XP3}
+C {lab_pin.sym} 680 40 0 1 {name=l96 lab=VGP}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -60 0 0 {name=M21 L=1 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 840 -90 0 1 {name=l97 lab=GN4}
+C {lab_pin.sym} 800 -60 0 0 {name=l98 lab=XN4}
+C {lab_pin.sym} 840 -30 0 1 {name=l99 lab=XN4}
+C {lab_pin.sym} 840 -60 0 1 {name=l100 lab=GN4}
+C {sky130_fd_pr/pfet_01v8.sym} 820 40 0 0 {name=M22 L=1 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 840 10 0 1 {name=l101 lab=VGN}
+C {lab_pin.sym} 800 40 0 0 {name=l102 lab=XN4}
+C {lab_pin.sym} 840 70 0 1 {name=l103 lab=XN4}
+C {lab_pin.sym} 840 40 0 1 {name=l104 lab=VGN}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -60 0 0 {name=M23 L=1 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 1000 -90 0 1 {name=l105 lab=GP4}
+C {lab_pin.sym} 960 -60 0 0 {name=l106 lab=XP4}
+C {lab_pin.sym} 1000 -30 0 1 {name=l107 lab=XP4}
+C {lab_pin.sym} 1000 -60 0 1 {name=l108 lab=GP4}
+C {sky130_fd_pr/pfet_01v8.sym} 980 40 0 0 {name=M24 L=1 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 1000 10 0 1 {name=l109 lab=VGP}
+C {lab_pin.sym} 960 40 0 0 {name=l110 lab=XP4}
+C {lab_pin.sym} 1000 70 0 1 {name=l111 lab=XP4}
+C {lab_pin.sym} 1000 40 0 1 {name=l112 lab=VGP}
+T {fast-settle switches} -200 140 0 0 0.3 0.3 {}
+T {pfet_01v8, on while SETTLE is high; wells on the bias side, so their junctions leak toward the bias} -200 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -140 260 0 0 {name=M25 L=0.15 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} -120 230 0 1 {name=l113 lab=VGN}
+C {lab_pin.sym} -160 260 0 0 {name=l114 lab=SETTLEB}
+C {lab_pin.sym} -120 290 0 1 {name=l115 lab=GN1}
+C {lab_pin.sym} -120 260 0 1 {name=l116 lab=VGN}
+C {sky130_fd_pr/pfet_01v8.sym} 20 260 0 0 {name=M26 L=0.15 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 40 230 0 1 {name=l117 lab=VGP}
+C {lab_pin.sym} 0 260 0 0 {name=l118 lab=SETTLEB}
+C {lab_pin.sym} 40 290 0 1 {name=l119 lab=GP1}
+C {lab_pin.sym} 40 260 0 1 {name=l120 lab=VGP}
+C {sky130_fd_pr/pfet_01v8.sym} 180 260 0 0 {name=M27 L=0.15 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 200 230 0 1 {name=l121 lab=VGN}
+C {lab_pin.sym} 160 260 0 0 {name=l122 lab=SETTLEB}
+C {lab_pin.sym} 200 290 0 1 {name=l123 lab=GN2}
+C {lab_pin.sym} 200 260 0 1 {name=l124 lab=VGN}
+C {sky130_fd_pr/pfet_01v8.sym} 340 260 0 0 {name=M28 L=0.15 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 360 230 0 1 {name=l125 lab=VGP}
+C {lab_pin.sym} 320 260 0 0 {name=l126 lab=SETTLEB}
+C {lab_pin.sym} 360 290 0 1 {name=l127 lab=GP2}
+C {lab_pin.sym} 360 260 0 1 {name=l128 lab=VGP}
+C {sky130_fd_pr/pfet_01v8.sym} 500 260 0 0 {name=M29 L=0.15 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 520 230 0 1 {name=l129 lab=VGN}
+C {lab_pin.sym} 480 260 0 0 {name=l130 lab=SETTLEB}
+C {lab_pin.sym} 520 290 0 1 {name=l131 lab=GN3}
+C {lab_pin.sym} 520 260 0 1 {name=l132 lab=VGN}
+C {sky130_fd_pr/pfet_01v8.sym} 660 260 0 0 {name=M30 L=0.15 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 680 230 0 1 {name=l133 lab=VGP}
+C {lab_pin.sym} 640 260 0 0 {name=l134 lab=SETTLEB}
+C {lab_pin.sym} 680 290 0 1 {name=l135 lab=GP3}
+C {lab_pin.sym} 680 260 0 1 {name=l136 lab=VGP}
+C {sky130_fd_pr/pfet_01v8.sym} 820 260 0 0 {name=M31 L=0.15 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 840 230 0 1 {name=l137 lab=VGN}
+C {lab_pin.sym} 800 260 0 0 {name=l138 lab=SETTLEB}
+C {lab_pin.sym} 840 290 0 1 {name=l139 lab=GN4}
+C {lab_pin.sym} 840 260 0 1 {name=l140 lab=VGN}
+C {sky130_fd_pr/pfet_01v8.sym} 980 260 0 0 {name=M32 L=0.15 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} 1000 230 0 1 {name=l141 lab=VGP}
+C {lab_pin.sym} 960 260 0 0 {name=l142 lab=SETTLEB}
+C {lab_pin.sym} 1000 290 0 1 {name=l143 lab=GP4}
+C {lab_pin.sym} 1000 260 0 1 {name=l144 lab=VGP}
+T {settle inverter} -200 360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -140 420 0 0 {name=M33 L=0.15 W=0.42 nf=1 model=pfet_01v8}
+C {lab_pin.sym} -120 390 0 1 {name=l145 lab=VDD}
+C {lab_pin.sym} -160 420 0 0 {name=l146 lab=SETTLE}
+C {lab_pin.sym} -120 450 0 1 {name=l147 lab=SETTLEB}
+C {lab_pin.sym} -120 420 0 1 {name=l148 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -140 520 0 0 {name=M34 L=0.15 W=0.42 nf=1 model=nfet_01v8}
+C {lab_pin.sym} -120 490 0 1 {name=l149 lab=SETTLEB}
+C {lab_pin.sym} -160 520 0 0 {name=l150 lab=SETTLE}
+C {lab_pin.sym} -120 550 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} -120 520 0 1 {name=l152 lab=VSS}
+T {complementary diode loads} 300 360 0 0 0.3 0.3 {}
+T {one sixth of the two pairs on each output, so Gm/gL is set by
+geometry; equal k keeps the load linear, and its trip point is the pairs'} 300 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 500 0 0 {name=M35 L=0.35 W=5.4 nf=1 model=pfet_01v8_lvt}
+C {lab_pin.sym} 360 470 0 1 {name=l153 lab=VDD}
+C {lab_pin.sym} 320 500 0 0 {name=l154 lab=OUTP}
+C {lab_pin.sym} 360 530 0 1 {name=l155 lab=OUTP}
+C {lab_pin.sym} 360 500 0 1 {name=l156 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 600 0 0 {name=M36 L=0.15 W=0.68 nf=1 model=nfet_01v8_lvt}
+C {lab_pin.sym} 360 570 0 1 {name=l157 lab=OUTP}
+C {lab_pin.sym} 320 600 0 0 {name=l158 lab=OUTP}
+C {lab_pin.sym} 360 630 0 1 {name=l159 lab=FP}
+C {lab_pin.sym} 360 600 0 1 {name=l160 lab=VSS}
+T {enable foot: VGN falls to VSS with EN low; wide, so its channel noise stays small} 400 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 700 0 0 {name=M37 L=0.15 W=20 nf=4 model=nfet_01v8}
+C {lab_pin.sym} 360 670 0 1 {name=l161 lab=FP}
+C {lab_pin.sym} 320 700 0 0 {name=l162 lab=VGN}
+C {lab_pin.sym} 360 730 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 360 700 0 1 {name=l164 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 500 0 0 {name=M38 L=0.35 W=5.4 nf=1 model=pfet_01v8_lvt}
+C {lab_pin.sym} 660 470 0 1 {name=l165 lab=VDD}
+C {lab_pin.sym} 620 500 0 0 {name=l166 lab=OUTN}
+C {lab_pin.sym} 660 530 0 1 {name=l167 lab=OUTN}
+C {lab_pin.sym} 660 500 0 1 {name=l168 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 600 0 0 {name=M39 L=0.15 W=0.68 nf=1 model=nfet_01v8_lvt}
+C {lab_pin.sym} 660 570 0 1 {name=l169 lab=OUTN}
+C {lab_pin.sym} 620 600 0 0 {name=l170 lab=OUTN}
+C {lab_pin.sym} 660 630 0 1 {name=l171 lab=FN}
+C {lab_pin.sym} 660 600 0 1 {name=l172 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 640 700 0 0 {name=M40 L=0.15 W=20 nf=4 model=nfet_01v8}
+C {lab_pin.sym} 660 670 0 1 {name=l173 lab=FN}
+C {lab_pin.sym} 620 700 0 0 {name=l174 lab=VGN}
+C {lab_pin.sym} 660 730 0 1 {name=l175 lab=VSS}
+C {lab_pin.sym} 660 700 0 1 {name=l176 lab=VSS}
+T {wire load estimates} 800 360 0 0 0.3 0.3 {}
+C {capa.sym} 840 500 0 0 {name=C9 value=20f}
+C {lab_pin.sym} 840 470 0 0 {name=l177 lab=OUTP}
+C {lab_pin.sym} 840 530 0 0 {name=l178 lab=VSS}
+C {capa.sym} 920 500 0 0 {name=C10 value=20f}
+C {lab_pin.sym} 920 470 0 0 {name=l179 lab=OUTN}
+C {lab_pin.sym} 920 530 0 0 {name=l180 lab=VSS}
