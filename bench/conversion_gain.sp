@@ -7,16 +7,18 @@
 
 * defaults for a run by hand; sign-off sets its own
 .param vdd=1.35
-.param ic1=1.0 ic2=1.0 ic3=1.0 ic4=1.0
+.param ic1=1.0 ic2=1.0 ic3=1.0 ic4=1.0 ic5=0.8 ic6=0.8
+.param arf=0
 
 * supply and enable
 vdd  vdd 0 {vdd}
 ven  ens 0 pwl(0 {vdd} 1 {vdd})
 ren  ens en 1k
 
-* RF, -30 dBm available from 100 ohm differential
-vrfp srcp 0 dc 0 sin(0 14.142m 1.452g)
-vrfn srcn 0 dc 0 sin(0 -14.142m 1.452g)
+* RF, -30 dBm available from 100 ohm differential (arf 14.142 mV) in the
+* third pass
+vrfp srcp 0 dc 0 sin(0 {arf} 1.452g)
+vrfn srcn 0 dc 0 sin(0 {-arf} 1.452g)
 rrfp srcp rfp 50
 rrfn srcn rfn 50
 
@@ -33,14 +35,17 @@ rln  ifn 0 10k
 clp  ifp 0 1p
 cln  ifn 0 1p
 
-* Second pass starts the section nodes at their running mean, so the
-* coupling capacitors begin at their steady charge.
+* Second pass starts the section nodes and OUTP, OUTN at their running
+* mean, so every coupling capacitor begins at its steady charge.
 .ic v(xdut.c1)={ic1} v(xdut.c2)={ic2} v(xdut.c3)={ic3} v(xdut.c4)={ic4}
++   v(xdut.outp)={ic5} v(xdut.outn)={ic6}
 
 .control
 set num_threads=1
 
-* first pass
+* First pass, RF idle: section-node means. The IF would not average out
+* over this window and would charge the couplings of opposite sections
+* apart, so the RF waits for the last pass.
 tran 20p 300n 0 20p
 meas tran mean1 avg v(xdut.c1) from=100n to=300n
 meas tran mean2 avg v(xdut.c2) from=100n to=300n
@@ -52,7 +57,17 @@ alterparam ic3=$&mean3
 alterparam ic4=$&mean4
 reset
 
-* second pass, window 200 ns to 700 ns
+* Second pass, RF idle: OUTP and OUTN means once the pair gates start at
+* their steady charge. OUTP and OUTN relax in nanoseconds from their .ic.
+tran 20p 100n 0 20p
+meas tran mean5 avg v(xdut.outp) from=50n to=100n
+meas tran mean6 avg v(xdut.outn) from=50n to=100n
+alterparam ic5=$&mean5
+alterparam ic6=$&mean6
+alterparam arf=14.142m
+reset
+
+* third pass, window 200 ns to 700 ns
 tran 20p 700n 0 20p
 set wr_singlescale
 set wr_vecnames

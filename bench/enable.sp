@@ -8,10 +8,11 @@
 * defaults for a run by hand; sign-off sets its own
 .param vdd=1.35
 
-* EN rises at 0.5 us in 5 ns when enabled; the LO runs when alo is set
-.param enabled=0 alo=0
+* EN rises at 0.5 us in 5 ns when enabled, or is high from the start for
+* the operating point; the LO runs when alo is set
+.param enabled=0 held=0 alo=0
 vdd  vdd 0 {vdd}
-ven  ens 0 pwl(0 0 0.5u 0 0.505u {vdd*enabled})
+ven  ens 0 pwl(0 {vdd*held} 0.5u {vdd*held} 0.505u {vdd*(enabled+held)})
 ren  ens en 1k
 
 * RF source idle
@@ -43,7 +44,7 @@ let off_current_ua = -idle*1e6
 print off_current_ua
 
 * final values with EN high
-alterparam enabled=1
+alterparam held=1
 reset
 op
 set opplot = $curplot
@@ -55,6 +56,8 @@ foreach node xdut.vbn xdut.vbp xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xif.gfp 
 end
 
 * EN rising with the LO running
+alterparam held=0
+alterparam enabled=1
 alterparam alo=0.4472
 reset
 tran 20p 4u 0 20p

@@ -7,17 +7,18 @@
 
 * defaults for a run by hand; sign-off sets its own
 .param vdd=1.35
-.param ic1=1.0 ic2=1.0 ic3=1.0 ic4=1.0
+.param ic1=1.0 ic2=1.0 ic3=1.0 ic4=1.0 ic5=0.8 ic6=0.8
+.param arf=0
 
 * supply and enable
 vdd  vdd 0 {vdd}
 ven  ens 0 pwl(0 {vdd} 1 {vdd})
 ren  ens en 1k
 
-* RF, -30 dBm available; the source resistors are noiseless because the
-* estimate adds the source's own noise analytically
-vrfp srcp 0 dc 0 ac 1 sin(0 14.142m 1.452g)
-vrfn srcn 0 dc 0 sin(0 -14.142m 1.452g)
+* RF, -30 dBm available in the third pass; the source resistors are
+* noiseless because the estimate adds the source's own noise analytically
+vrfp srcp 0 dc 0 ac 1 sin(0 {arf} 1.452g)
+vrfn srcn 0 dc 0 sin(0 {-arf} 1.452g)
 rrfp srcp rfp 50 noisy=0
 rrfn srcn rfn 50 noisy=0
 
@@ -92,11 +93,14 @@ vhp4   hsp4   0 0
 *@LOHOLD
 
 .ic v(xdut.c1)={ic1} v(xdut.c2)={ic2} v(xdut.c3)={ic3} v(xdut.c4)={ic4}
++   v(xdut.outp)={ic5} v(xdut.outn)={ic6}
 
 .control
 set num_threads=1
 
-* first pass
+* First pass, RF idle: section-node means. The IF would not average out
+* over this window and would charge the couplings of opposite sections
+* apart, so the RF waits for the last pass.
 tran 20p 300n 0 20p
 meas tran mean1 avg v(xdut.c1) from=100n to=300n
 meas tran mean2 avg v(xdut.c2) from=100n to=300n
@@ -108,7 +112,18 @@ alterparam ic3=$&mean3
 alterparam ic4=$&mean4
 reset
 
-* second pass, the gain run; each hold source first takes its node's
+* Second pass, RF idle: OUTP and OUTN means once the pair gates start at
+* their steady charge. OUTP and OUTN relax in nanoseconds from their .ic.
+tran 20p 100n 0 20p
+meas tran mean5 avg v(xdut.outp) from=50n to=100n
+meas tran mean6 avg v(xdut.outn) from=50n to=100n
+alterparam ic5=$&mean5
+alterparam ic6=$&mean6
+alterparam arf=14.142m
+set stateplot = $curplot
+reset
+
+* third pass, the gain run; each hold source first takes its node's
 * operating point, so the open hold branches carry no current
 op
 alter vhla dc = v(xdut.loa)
@@ -131,7 +146,10 @@ tran 20p 700n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt v(srcp) v(srcn) v(rfp) v(rfn) v(ifp) v(ifn)
-set tranplot = $curplot
+
+* The frozen states come from the second pass, with the RF idle: an
+* RF-driven instant holds the pairs apart by the IF, which turns common
+* bias noise into output noise that the running mixer does not make.
 
 * frozen states
 alter cscp = 1.45n
@@ -144,8 +162,8 @@ let worst_hold = 0
 let triode = 0
 let k = 0
 while k < 16
-  setplot $tranplot
-  let instant = 600n + k/(16*1.45g)
+  setplot $stateplot
+  let instant = 60n + k/(16*1.45g)
   set kk = "$&k"
   set worst = "$&worst_hold"
   set count = "$&triode"
@@ -246,7 +264,7 @@ while k < 16
   let onz = onoise_spectrum^2
   echo "$kk $&onz" >> noise.txt
 
-  setplot $tranplot
+  setplot $stateplot
   let worst_hold = $worst
   let triode = $count
   let k = k + 1

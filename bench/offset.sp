@@ -7,7 +7,7 @@
 
 * defaults for a run by hand; sign-off sets its own
 .param vdd=1.35
-.param ic1=1.0 ic2=1.0 ic3=1.0 ic4=1.0
+.param ic1=1.0 ic2=1.0 ic3=1.0 ic4=1.0 ic5=0.8 ic6=0.8
 
 * supply and enable
 vdd  vdd 0 {vdd}
@@ -34,23 +34,35 @@ clp  ifp 0 1p
 cln  ifn 0 1p
 
 .ic v(xdut.c1)={ic1} v(xdut.c2)={ic2} v(xdut.c3)={ic3} v(xdut.c4)={ic4}
++   v(xdut.outp)={ic5} v(xdut.outn)={ic6}
 
 .control
 set num_threads=1
 
-* first pass
-tran 20p 100n 0 20p
-meas tran mean1 avg v(xdut.c1) from=50n to=100n
-meas tran mean2 avg v(xdut.c2) from=50n to=100n
-meas tran mean3 avg v(xdut.c3) from=50n to=100n
-meas tran mean4 avg v(xdut.c4) from=50n to=100n
+* First pass, RF idle: section-node means. The IF would not average out
+* over this window and would charge the couplings of opposite sections
+* apart, so the RF waits for the last pass.
+tran 20p 300n 0 20p
+meas tran mean1 avg v(xdut.c1) from=100n to=300n
+meas tran mean2 avg v(xdut.c2) from=100n to=300n
+meas tran mean3 avg v(xdut.c3) from=100n to=300n
+meas tran mean4 avg v(xdut.c4) from=100n to=300n
 alterparam ic1=$&mean1
 alterparam ic2=$&mean2
 alterparam ic3=$&mean3
 alterparam ic4=$&mean4
 reset
 
-* second pass, averaged over 58 whole LO periods
+* Second pass, RF idle: OUTP and OUTN means once the pair gates start at
+* their steady charge. OUTP and OUTN relax in nanoseconds from their .ic.
+tran 20p 100n 0 20p
+meas tran mean5 avg v(xdut.outp) from=50n to=100n
+meas tran mean6 avg v(xdut.outn) from=50n to=100n
+alterparam ic5=$&mean5
+alterparam ic6=$&mean6
+reset
+
+* third pass, averaged over 58 whole LO periods
 tran 20p 100n 0 20p
 let ifd = v(ifp) - v(ifn)
 meas tran offset avg ifd from=60n to=100n
