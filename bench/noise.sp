@@ -158,6 +158,7 @@ foreach hold rhla rhlb rhga rhgb rhc1 rhc2 rhc3 rhc4 rhn1 rhn2 rhn3 rhn4 rhp1 rh
   alter $hold = 1e-3
 end
 echo "instant onoise" > noise.txt
+setplot $stateplot
 let worst_hold = 0
 let triode = 0
 let k = 0
