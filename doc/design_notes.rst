@@ -42,6 +42,17 @@ The first enable foot under each NMOS diode load was a 4/0.15 nfet_01v8 at a gat
 of only VGN. Its channel noise was the largest single contributor in the frozen-LO
 noise run (10.7 nV/sqrt(Hz) at the IF output of 17.8 nV/sqrt(Hz)). It is now 20/0.15.
 
+1.4 Settle switches at ss -20 C
+-------------------------------
+
+The first fast-settle switches were 0.42/0.15 pfet_01v8. At ss -20 C and 1.26 V, with
+high resistor and capacitor corners, a standard-threshold PMOS barely conducts at VGP
+(0.62 V) or at VBG (0.92 V), so 2 us after the supply ramp the follower gates were
+still 20 % and the PMOS pair gates 3 % from their final values (bias_startup, signoff
+sim at ss_cold). The switches are now pfet_01v8_lvt (2/0.35 at the pair gates, 4/0.35
+at the follower gates). They are off with EN low and sit across no supply. The same
+corner then read 1.4 %.
+
 2. Mixer core and IF buffer
 ===========================
 
@@ -78,3 +89,41 @@ The frozen-state holds of the noise deck were first open through 1 Tohm to a 0 V
 The pseudo-resistors are of the same order near zero bias, so the holds dragged the pair
 gates down during the gain transient, which then read -29 dB. The holds are now 10 Pohm,
 and each hold source is first set to its node's operating point.
+
+3.3 RF in the first pass
+------------------------
+
+The first pass ran with the RF on. Over its 200 ns averaging window the 2 MHz IF does
+not average out, so the section means of opposite sections differed by 43 mV and the
+coupling capacitors of pairs 1 and 4 started 37 mV apart. In the frozen-LO noise states
+that asymmetry turned the common noise of the bias reference into output noise, and the
+estimate read 25.7 dB at tt. The first pass now runs with the RF idle, and the RF
+starts in the measured pass. The estimate then read 12.7 dB.
+
+3.4 OUTP starting charge and the offset
+---------------------------------------
+
+OUTP and OUTN drive the follower couplings, so their starting charge sets the IF DC for
+milliseconds. Taken from the first pass, where the pair gates still carry the wrong
+charge, OUTP was off by up to 0.3 V and the 30-sample offset read 19.5 mV sigma. A
+short second pass, with the section nodes already right, now gives the OUTP and OUTN
+means for the measured pass. The offset then read 4.7 mV at 3 sigma (signoff sim
+offset at tt, schematic).
+
+4. Gain at the fast hot corner
+==============================
+
+4.1 First attempt: VBP replica current
+--------------------------------------
+
+With the VBP replica fed 17.5 uA (VDD - VBP = 0.99 V at tt), the section nodes fell to
+0.12 V at tt and 0.08 V at tt 1.44 V. Feeding it 21 uA (VDD - VBP = 1.06 V at tt) gave
+16.7 dB at tt with the node at 0.28 V or more, but only 7.8 dB at ff 85 C and 1.26 V
+and 10.3 dB at 1.44 V (signoff sim conversion_gain at ff_hot, schematic). A scratch
+scan with VBP forced showed the best VDD - VBP near 0.85 V at ff 85 C and 1.26 V
+(12.6 dB), 0.9 V to 0.95 V at 1.44 V (13.0 dB), and 1.05 V to 1.1 V at tt and at both
+slow corners. The replica gives 1.00 V and 1.04 V at ff 85 C: its PTAT feed current
+and its strong inversion raise its overdrive by about 0.1 V at 85 C, while the load's
+overdrive must stay near the LO amplitude at the gate. The gain row therefore stays
+open at ff_hot. A replica that holds the load overdrive constant (a near-threshold
+PMOS diode plus a temperature-flat shift of about 0.63 V) is the next step.
