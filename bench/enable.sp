@@ -62,31 +62,19 @@ alterparam alo=0.4472
 reset
 tran 20p 4u 0 20p
 
-* steady nodes: the last time each crosses the 2 % band; a node that
-* never crosses it is taken as settled from the edge, unless it ends outside
+* Every node carries some LO ripple, so each one's mean over ten LO
+* periods is checked against its final value every 0.1 us; ready is the
+* end of the last checkpoint window that misses by more than 2 %.
 let ready = 0.5u
-let i = 0
-foreach node xdut.vbn xdut.vbp xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn
-  let target = {$opplot}.final[i]
-  let deviation = abs(v($node) - target)/abs(target)
-  let left = 0.5u
-  meas tran left when deviation=0.02 cross=last
-  meas tran ending find deviation at=4u
-  let ready = (left gt ready)*left + (left le ready)*ready + (ending gt 0.02)*1
-  let i = i + 1
-end
-
-* pair gates carry LO ripple, so their mean over ten LO periods is
-* checked every 0.1 us
-let check = 0.6u
+let check = 0.5u
 while check lt 3.9u
-  let i = 10
-  foreach node xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4
+  let i = 0
+  foreach node xdut.vbn xdut.vbp xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4
     let target = {$opplot}.final[i]
     let ending = check + 10/1.45g
     meas tran level avg v($node) from=$&check to=$&ending
     let late = abs(level - target)/abs(target) gt 0.02
-    let ready = (late*check gt ready)*check + (late*check le ready)*ready
+    let ready = (late*ending gt ready)*ending + (late*ending le ready)*ready
     let i = i + 1
   end
   let check = check + 0.1u

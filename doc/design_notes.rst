@@ -42,16 +42,33 @@ The first enable foot under each NMOS diode load was a 4/0.15 nfet_01v8 at a gat
 of only VGN. Its channel noise was the largest single contributor in the frozen-LO
 noise run (10.7 nV/sqrt(Hz) at the IF output of 17.8 nV/sqrt(Hz)). It is now 20/0.15.
 
-1.4 Settle switches at ss -20 C
--------------------------------
+1.4 Settle switches
+-------------------
 
 The first fast-settle switches were 0.42/0.15 pfet_01v8. At ss -20 C and 1.26 V, with
 high resistor and capacitor corners, a standard-threshold PMOS barely conducts at VGP
 (0.62 V) or at VBG (0.92 V), so 2 us after the supply ramp the follower gates were
-still 20 % and the PMOS pair gates 3 % from their final values (bias_startup, signoff
-sim at ss_cold). The switches are now pfet_01v8_lvt (2/0.35 at the pair gates, 4/0.35
-at the follower gates). They are off with EN low and sit across no supply. The same
-corner then read 1.4 %.
+still 20 % and the PMOS pair gates 3 % from their final values (bias_startup at
+ss_cold). Low-threshold switches of 2/0.35 and 4/0.35 then settled that corner to
+1.4 %, but their channel charge, released when SETTLE falls, moved the 0.1 pF NMOS pair
+gates by 1.3 % at tt and 2.3 % at ff 85 C, and the follower gates by 2.8 %. The
+switches are now the smallest pfet_01v8_lvt (0.42/0.35 at the pair gates, 1/0.35 at
+the follower gates), with their wells on the bias side. The largest error 2 us after
+the ramp is then 0.64 % (ff_hot) at the four corners.
+
+1.5 Ripple pumping through the settle switches
+----------------------------------------------
+
+With the LO running, a low-threshold settle switch that is off still conducts a little
+at the ripple peaks, and its drain junction forward-biases into the well on the bias
+side. In a transconductor-only scratch run with 0.4 V of ripple at the section nodes,
+the NMOS pair gates drifted by 2.3 mV/us with 2/0.35 switches and 1 mV/us with
+0.42/0.35 switches, against 0.07 mV/us with no switch at all. The anti-series
+pseudo-resistors on their own do not pump. The drift runs for the milliseconds that the
+pseudo-resistors take, so the long-term bias point of the pair gates with the LO running
+is not yet shown by any bench. Tying the switch wells or a parallel NMOS to a rail
+instead put ngspice's junction gmin (1e-12 S) against the 2 Tohm pseudo-resistor and
+moved the gates by 0.2 V to 0.33 V at the operating point, so that is no fix either.
 
 2. Mixer core and IF buffer
 ===========================
@@ -127,3 +144,15 @@ and its strong inversion raise its overdrive by about 0.1 V at 85 C, while the l
 overdrive must stay near the LO amplitude at the gate. The gain row therefore stays
 open at ff_hot. A replica that holds the load overdrive constant (a near-threshold
 PMOS diode plus a temperature-flat shift of about 0.63 V) is the next step.
+
+4.2 Second attempt: near-threshold replica and resistor shift
+-------------------------------------------------------------
+
+A 10/0.35 PMOS diode at about 1 uA/um in series with 63 kohm of res_high_po, both
+carrying 10 uA from the reference, was meant to give the load's threshold plus a fixed
+0.63 V (scratch, ideal LO source replaced by the LO buffer, plain process sections).
+The reference current rises by 10 % to 25 % at 85 C and by 7 % from 1.26 V to 1.44 V,
+so the shift grew to 0.84 V and VDD - VBP reached 1.03 V at ff 85 C and 1.26 V and
+1.12 V at 1.44 V. The gain there was 8.0 dB, and at ss -20 C the node fell to 0.03 V
+(15.6 dB). The attempt was dropped. The shift needs a source that does not grow with
+temperature, and the reference needs better supply rejection.

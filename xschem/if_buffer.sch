@@ -48,14 +48,14 @@ C {lab_pin.sym} 380 -560 0 0 {name=l18 lab=XFN}
 C {lab_pin.sym} 420 -530 0 1 {name=l19 lab=XFN}
 C {lab_pin.sym} 420 -560 0 1 {name=l20 lab=VBG}
 T {fast-settle switches} 600 -760 0 0 0.3 0.3 {}
-T {4/0.35 pfet_01v8_lvt: charges 2 pF within SETTLE at ss -20 C, where a
+T {1/0.35 pfet_01v8_lvt: charges 2 pF within SETTLE at ss -20 C, where a
 standard-threshold switch did not; wells on VBG} 600 -730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -660 0 0 {name=M5 L=0.35 W=4 nf=1 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 -660 0 0 {name=M5 L=0.35 W=1 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 660 -690 0 1 {name=l21 lab=VBG}
 C {lab_pin.sym} 620 -660 0 0 {name=l22 lab=SETTLEB}
 C {lab_pin.sym} 660 -630 0 1 {name=l23 lab=GFP}
 C {lab_pin.sym} 660 -660 0 1 {name=l24 lab=VBG}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -660 0 0 {name=M6 L=0.35 W=4 nf=1 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -660 0 0 {name=M6 L=0.35 W=1 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 820 -690 0 1 {name=l25 lab=VBG}
 C {lab_pin.sym} 780 -660 0 0 {name=l26 lab=SETTLEB}
 C {lab_pin.sym} 820 -630 0 1 {name=l27 lab=GFN}

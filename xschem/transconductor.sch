@@ -173,44 +173,44 @@ C {lab_pin.sym} 960 40 0 0 {name=l110 lab=XP4}
 C {lab_pin.sym} 1000 70 0 1 {name=l111 lab=XP4}
 C {lab_pin.sym} 1000 40 0 1 {name=l112 lab=VGP}
 T {fast-settle switches} -200 140 0 0 0.3 0.3 {}
-T {2/0.35 pfet_01v8_lvt, on while SETTLE is high: a standard-threshold switch barely conducts at VGP at ss -20 C;
-wells on the bias side, so their junctions leak toward the bias} -200 170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -140 260 0 0 {name=M25 L=0.35 W=2 nf=1 model=pfet_01v8_lvt}
+T {0.42/0.35 pfet_01v8_lvt, on while SETTLE is high: a standard-threshold switch barely conducts at VGP at ss -20 C,
+and a larger one injects charge enough to move a 0.1 pF gate by 2 %; wells on the bias side} -200 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -140 260 0 0 {name=M25 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} -120 230 0 1 {name=l113 lab=VGN}
 C {lab_pin.sym} -160 260 0 0 {name=l114 lab=SETTLEB}
 C {lab_pin.sym} -120 290 0 1 {name=l115 lab=GN1}
 C {lab_pin.sym} -120 260 0 1 {name=l116 lab=VGN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 260 0 0 {name=M26 L=0.35 W=2 nf=1 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 260 0 0 {name=M26 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 40 230 0 1 {name=l117 lab=VGP}
 C {lab_pin.sym} 0 260 0 0 {name=l118 lab=SETTLEB}
 C {lab_pin.sym} 40 290 0 1 {name=l119 lab=GP1}
 C {lab_pin.sym} 40 260 0 1 {name=l120 lab=VGP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 260 0 0 {name=M27 L=0.35 W=2 nf=1 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 260 0 0 {name=M27 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 200 230 0 1 {name=l121 lab=VGN}
 C {lab_pin.sym} 160 260 0 0 {name=l122 lab=SETTLEB}
 C {lab_pin.sym} 200 290 0 1 {name=l123 lab=GN2}
 C {lab_pin.sym} 200 260 0 1 {name=l124 lab=VGN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 260 0 0 {name=M28 L=0.35 W=2 nf=1 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 260 0 0 {name=M28 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 360 230 0 1 {name=l125 lab=VGP}
 C {lab_pin.sym} 320 260 0 0 {name=l126 lab=SETTLEB}
 C {lab_pin.sym} 360 290 0 1 {name=l127 lab=GP2}
 C {lab_pin.sym} 360 260 0 1 {name=l128 lab=VGP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 260 0 0 {name=M29 L=0.35 W=2 nf=1 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 260 0 0 {name=M29 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 520 230 0 1 {name=l129 lab=VGN}
 C {lab_pin.sym} 480 260 0 0 {name=l130 lab=SETTLEB}
 C {lab_pin.sym} 520 290 0 1 {name=l131 lab=GN3}
 C {lab_pin.sym} 520 260 0 1 {name=l132 lab=VGN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 260 0 0 {name=M30 L=0.35 W=2 nf=1 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 260 0 0 {name=M30 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 680 230 0 1 {name=l133 lab=VGP}
 C {lab_pin.sym} 640 260 0 0 {name=l134 lab=SETTLEB}
 C {lab_pin.sym} 680 290 0 1 {name=l135 lab=GP3}
 C {lab_pin.sym} 680 260 0 1 {name=l136 lab=VGP}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 260 0 0 {name=M31 L=0.35 W=2 nf=1 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 260 0 0 {name=M31 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 840 230 0 1 {name=l137 lab=VGN}
 C {lab_pin.sym} 800 260 0 0 {name=l138 lab=SETTLEB}
 C {lab_pin.sym} 840 290 0 1 {name=l139 lab=GN4}
 C {lab_pin.sym} 840 260 0 1 {name=l140 lab=VGN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 260 0 0 {name=M32 L=0.35 W=2 nf=1 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 260 0 0 {name=M32 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 1000 230 0 1 {name=l141 lab=VGP}
 C {lab_pin.sym} 960 260 0 0 {name=l142 lab=SETTLEB}
 C {lab_pin.sym} 1000 290 0 1 {name=l143 lab=GP4}
