@@ -70,6 +70,30 @@ is not yet shown by any bench. Tying the switch wells or a parallel NMOS to a ra
 instead put ngspice's junction gmin (1e-12 S) against the 2 Tohm pseudo-resistor and
 moved the gates by 0.2 V to 0.33 V at the operating point, so that is no fix either.
 
+1.6 Settle switches rectify the LO ripple
+----------------------------------------
+
+The enable bench at tt read 3.41 us for ready, the end of its 4 us run, because every
+pair gate sat 10 % to 11 % below its bias after EN rose with the LO running. While
+SETTLE is high, the 0.42/0.35 switch is a triode channel with the 0.4 V LO ripple of
+the section node across it. Its current is odd in the drain voltage only to first
+order, so a zero mean current needs the gate to shift by about a^2/(4 Vov), here 0.11 V
+with a = 0.4 V and Vov = 0.4 V. The gates then held that shift after SETTLE fell, and
+OUTP rose to 0.98 V. A 0.2 Mohm res_high_po (0.35/213) now sits between each gate and
+its switch and pseudo-resistors. At 1.45 GHz it leaves the switch about a tenth of the
+ripple, and the node behind it is filtered by its own capacitance. In a scratch copy
+of the enable run at tt the NMOS gates then settled within 0.2 % and the PMOS gates
+within 0.5 % of their bias, and OUTP to 0.69 V. After SETTLE falls the PMOS pair gates
+still drift down by about 1 mV/us and the follower gates up by about 2 mV/us. The same
+scratch run with reltol 1e-4, or with a 10 ps step, gave the same drift within 30 %, so
+it is not a step-size effect. Its cause is not yet found, and its end point, milliseconds
+later, is not shown by any bench.
+
+The resistors' own capacitance costs some gain and noise. In the full sign-off run on the
+schematic, the gain at tt fell from 16.77 dB to 16.52 dB and at ff 85 C and 1.26 V from
+7.77 dB to 7.45 dB, and the noise estimate at tt rose from 12.70 dB to 12.94 dB, while
+ready at tt fell from 3.41 us (the end of the run) to 0.81 us.
+
 2. Mixer core and IF buffer
 ===========================
 

@@ -102,9 +102,11 @@ bench, figure or test that covers it.
      - LO ripple across a one-sided pseudo-resistor is rectified and moves the gate by
        about 150 mV over milliseconds, which no short bench sees.
      - The pseudo-resistors are two diode-connected PMOS in anti-series with their wells
-       on their own sources, so the element is odd in voltage and pumps no net charge
-       from a symmetric ripple.
-     - still open: no bench runs the milliseconds that the drift would take
+       on their own sources, so the element is odd in voltage. A 0.2 Mohm poly resistor
+       between each pair gate and its bias elements leaves them a small part of the
+       ripple, which also stops the settle switch rectifying it while SETTLE is high.
+     - still open: the pair gates still drift by up to 1 mV/us after SETTLE in the enable
+       run, and no bench runs the milliseconds that the drift would take
    * - S2
      - high
      - RF gate bias resistors add their 2 MHz noise in the frozen-LO estimate as if it

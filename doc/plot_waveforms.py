@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 """Draws doc/if_waveform.png from the tone file of a conversion_gain run.
 
-    python3 doc/plot_waveforms.py build/signoff/pictrio.sim.conversion_gain/spec/conversion_gain/tt/tone.txt
+    python3 doc/plot_waveforms.py build/signoff/pictrio/spec/conversion_gain/tt/tone.txt
 """
 
 import sys
@@ -45,7 +45,7 @@ def main(path, out=Path(__file__).resolve().parent / "if_waveform.png"):
     lower.legend(fontsize=8, loc="upper right")
     lower.grid(alpha=0.3)
 
-    figure.text(0.01, 0.005, "schematic, tt 1.35 V 27 C: signoff sim signoff/pictrio.toml conversion_gain --corner tt",
+    figure.text(0.01, 0.005, "schematic, tt 1.35 V 27 C: conversion_gain bench of signoff run signoff/pictrio.toml",
                 fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(out)

@@ -93,80 +93,80 @@ T {gate bias elements} -200 -200 0 0 0.3 0.3 {}
 T {anti-series pfet_01v8 pseudo-resistors, wells on their sources, far above 150 Mohm
 near zero bias and odd in voltage, so gate ripple pumps no charge} -200 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -140 -60 0 0 {name=M9 L=1 W=0.42 nf=1 model=pfet_01v8}
-C {lab_pin.sym} -120 -90 0 1 {name=l49 lab=GN1}
+C {lab_pin.sym} -120 -90 0 1 {name=l49 lab=SN1}
 C {lab_pin.sym} -160 -60 0 0 {name=l50 lab=XN1}
 C {lab_pin.sym} -120 -30 0 1 {name=l51 lab=XN1}
-C {lab_pin.sym} -120 -60 0 1 {name=l52 lab=GN1}
+C {lab_pin.sym} -120 -60 0 1 {name=l52 lab=SN1}
 C {sky130_fd_pr/pfet_01v8.sym} -140 40 0 0 {name=M10 L=1 W=0.42 nf=1 model=pfet_01v8}
 C {lab_pin.sym} -120 10 0 1 {name=l53 lab=VGN}
 C {lab_pin.sym} -160 40 0 0 {name=l54 lab=XN1}
 C {lab_pin.sym} -120 70 0 1 {name=l55 lab=XN1}
 C {lab_pin.sym} -120 40 0 1 {name=l56 lab=VGN}
 C {sky130_fd_pr/pfet_01v8.sym} 20 -60 0 0 {name=M11 L=1 W=0.42 nf=1 model=pfet_01v8}
-C {lab_pin.sym} 40 -90 0 1 {name=l57 lab=GP1}
+C {lab_pin.sym} 40 -90 0 1 {name=l57 lab=SP1}
 C {lab_pin.sym} 0 -60 0 0 {name=l58 lab=XP1}
 C {lab_pin.sym} 40 -30 0 1 {name=l59 lab=XP1}
-C {lab_pin.sym} 40 -60 0 1 {name=l60 lab=GP1}
+C {lab_pin.sym} 40 -60 0 1 {name=l60 lab=SP1}
 C {sky130_fd_pr/pfet_01v8.sym} 20 40 0 0 {name=M12 L=1 W=0.42 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 40 10 0 1 {name=l61 lab=VGP}
 C {lab_pin.sym} 0 40 0 0 {name=l62 lab=XP1}
 C {lab_pin.sym} 40 70 0 1 {name=l63 lab=XP1}
 C {lab_pin.sym} 40 40 0 1 {name=l64 lab=VGP}
 C {sky130_fd_pr/pfet_01v8.sym} 180 -60 0 0 {name=M13 L=1 W=0.42 nf=1 model=pfet_01v8}
-C {lab_pin.sym} 200 -90 0 1 {name=l65 lab=GN2}
+C {lab_pin.sym} 200 -90 0 1 {name=l65 lab=SN2}
 C {lab_pin.sym} 160 -60 0 0 {name=l66 lab=XN2}
 C {lab_pin.sym} 200 -30 0 1 {name=l67 lab=XN2}
-C {lab_pin.sym} 200 -60 0 1 {name=l68 lab=GN2}
+C {lab_pin.sym} 200 -60 0 1 {name=l68 lab=SN2}
 C {sky130_fd_pr/pfet_01v8.sym} 180 40 0 0 {name=M14 L=1 W=0.42 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 200 10 0 1 {name=l69 lab=VGN}
 C {lab_pin.sym} 160 40 0 0 {name=l70 lab=XN2}
 C {lab_pin.sym} 200 70 0 1 {name=l71 lab=XN2}
 C {lab_pin.sym} 200 40 0 1 {name=l72 lab=VGN}
 C {sky130_fd_pr/pfet_01v8.sym} 340 -60 0 0 {name=M15 L=1 W=0.42 nf=1 model=pfet_01v8}
-C {lab_pin.sym} 360 -90 0 1 {name=l73 lab=GP2}
+C {lab_pin.sym} 360 -90 0 1 {name=l73 lab=SP2}
 C {lab_pin.sym} 320 -60 0 0 {name=l74 lab=XP2}
 C {lab_pin.sym} 360 -30 0 1 {name=l75 lab=XP2}
-C {lab_pin.sym} 360 -60 0 1 {name=l76 lab=GP2}
+C {lab_pin.sym} 360 -60 0 1 {name=l76 lab=SP2}
 C {sky130_fd_pr/pfet_01v8.sym} 340 40 0 0 {name=M16 L=1 W=0.42 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 360 10 0 1 {name=l77 lab=VGP}
 C {lab_pin.sym} 320 40 0 0 {name=l78 lab=XP2}
 C {lab_pin.sym} 360 70 0 1 {name=l79 lab=XP2}
 C {lab_pin.sym} 360 40 0 1 {name=l80 lab=VGP}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -60 0 0 {name=M17 L=1 W=0.42 nf=1 model=pfet_01v8}
-C {lab_pin.sym} 520 -90 0 1 {name=l81 lab=GN3}
+C {lab_pin.sym} 520 -90 0 1 {name=l81 lab=SN3}
 C {lab_pin.sym} 480 -60 0 0 {name=l82 lab=XN3}
 C {lab_pin.sym} 520 -30 0 1 {name=l83 lab=XN3}
-C {lab_pin.sym} 520 -60 0 1 {name=l84 lab=GN3}
+C {lab_pin.sym} 520 -60 0 1 {name=l84 lab=SN3}
 C {sky130_fd_pr/pfet_01v8.sym} 500 40 0 0 {name=M18 L=1 W=0.42 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 520 10 0 1 {name=l85 lab=VGN}
 C {lab_pin.sym} 480 40 0 0 {name=l86 lab=XN3}
 C {lab_pin.sym} 520 70 0 1 {name=l87 lab=XN3}
 C {lab_pin.sym} 520 40 0 1 {name=l88 lab=VGN}
 C {sky130_fd_pr/pfet_01v8.sym} 660 -60 0 0 {name=M19 L=1 W=0.42 nf=1 model=pfet_01v8}
-C {lab_pin.sym} 680 -90 0 1 {name=l89 lab=GP3}
+C {lab_pin.sym} 680 -90 0 1 {name=l89 lab=SP3}
 C {lab_pin.sym} 640 -60 0 0 {name=l90 lab=XP3}
 C {lab_pin.sym} 680 -30 0 1 {name=l91 lab=XP3}
-C {lab_pin.sym} 680 -60 0 1 {name=l92 lab=GP3}
+C {lab_pin.sym} 680 -60 0 1 {name=l92 lab=SP3}
 C {sky130_fd_pr/pfet_01v8.sym} 660 40 0 0 {name=M20 L=1 W=0.42 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 680 10 0 1 {name=l93 lab=VGP}
 C {lab_pin.sym} 640 40 0 0 {name=l94 lab=XP3}
 C {lab_pin.sym} 680 70 0 1 {name=l95 lab=XP3}
 C {lab_pin.sym} 680 40 0 1 {name=l96 lab=VGP}
 C {sky130_fd_pr/pfet_01v8.sym} 820 -60 0 0 {name=M21 L=1 W=0.42 nf=1 model=pfet_01v8}
-C {lab_pin.sym} 840 -90 0 1 {name=l97 lab=GN4}
+C {lab_pin.sym} 840 -90 0 1 {name=l97 lab=SN4}
 C {lab_pin.sym} 800 -60 0 0 {name=l98 lab=XN4}
 C {lab_pin.sym} 840 -30 0 1 {name=l99 lab=XN4}
-C {lab_pin.sym} 840 -60 0 1 {name=l100 lab=GN4}
+C {lab_pin.sym} 840 -60 0 1 {name=l100 lab=SN4}
 C {sky130_fd_pr/pfet_01v8.sym} 820 40 0 0 {name=M22 L=1 W=0.42 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 840 10 0 1 {name=l101 lab=VGN}
 C {lab_pin.sym} 800 40 0 0 {name=l102 lab=XN4}
 C {lab_pin.sym} 840 70 0 1 {name=l103 lab=XN4}
 C {lab_pin.sym} 840 40 0 1 {name=l104 lab=VGN}
 C {sky130_fd_pr/pfet_01v8.sym} 980 -60 0 0 {name=M23 L=1 W=0.42 nf=1 model=pfet_01v8}
-C {lab_pin.sym} 1000 -90 0 1 {name=l105 lab=GP4}
+C {lab_pin.sym} 1000 -90 0 1 {name=l105 lab=SP4}
 C {lab_pin.sym} 960 -60 0 0 {name=l106 lab=XP4}
 C {lab_pin.sym} 1000 -30 0 1 {name=l107 lab=XP4}
-C {lab_pin.sym} 1000 -60 0 1 {name=l108 lab=GP4}
+C {lab_pin.sym} 1000 -60 0 1 {name=l108 lab=SP4}
 C {sky130_fd_pr/pfet_01v8.sym} 980 40 0 0 {name=M24 L=1 W=0.42 nf=1 model=pfet_01v8}
 C {lab_pin.sym} 1000 10 0 1 {name=l109 lab=VGP}
 C {lab_pin.sym} 960 40 0 0 {name=l110 lab=XP4}
@@ -178,43 +178,79 @@ and a larger one injects charge enough to move a 0.1 pF gate by 2 %; wells on th
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -140 260 0 0 {name=M25 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} -120 230 0 1 {name=l113 lab=VGN}
 C {lab_pin.sym} -160 260 0 0 {name=l114 lab=SETTLEB}
-C {lab_pin.sym} -120 290 0 1 {name=l115 lab=GN1}
+C {lab_pin.sym} -120 290 0 1 {name=l115 lab=SN1}
 C {lab_pin.sym} -120 260 0 1 {name=l116 lab=VGN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 260 0 0 {name=M26 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 40 230 0 1 {name=l117 lab=VGP}
 C {lab_pin.sym} 0 260 0 0 {name=l118 lab=SETTLEB}
-C {lab_pin.sym} 40 290 0 1 {name=l119 lab=GP1}
+C {lab_pin.sym} 40 290 0 1 {name=l119 lab=SP1}
 C {lab_pin.sym} 40 260 0 1 {name=l120 lab=VGP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 260 0 0 {name=M27 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 200 230 0 1 {name=l121 lab=VGN}
 C {lab_pin.sym} 160 260 0 0 {name=l122 lab=SETTLEB}
-C {lab_pin.sym} 200 290 0 1 {name=l123 lab=GN2}
+C {lab_pin.sym} 200 290 0 1 {name=l123 lab=SN2}
 C {lab_pin.sym} 200 260 0 1 {name=l124 lab=VGN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 260 0 0 {name=M28 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 360 230 0 1 {name=l125 lab=VGP}
 C {lab_pin.sym} 320 260 0 0 {name=l126 lab=SETTLEB}
-C {lab_pin.sym} 360 290 0 1 {name=l127 lab=GP2}
+C {lab_pin.sym} 360 290 0 1 {name=l127 lab=SP2}
 C {lab_pin.sym} 360 260 0 1 {name=l128 lab=VGP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 260 0 0 {name=M29 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 520 230 0 1 {name=l129 lab=VGN}
 C {lab_pin.sym} 480 260 0 0 {name=l130 lab=SETTLEB}
-C {lab_pin.sym} 520 290 0 1 {name=l131 lab=GN3}
+C {lab_pin.sym} 520 290 0 1 {name=l131 lab=SN3}
 C {lab_pin.sym} 520 260 0 1 {name=l132 lab=VGN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 260 0 0 {name=M30 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 680 230 0 1 {name=l133 lab=VGP}
 C {lab_pin.sym} 640 260 0 0 {name=l134 lab=SETTLEB}
-C {lab_pin.sym} 680 290 0 1 {name=l135 lab=GP3}
+C {lab_pin.sym} 680 290 0 1 {name=l135 lab=SP3}
 C {lab_pin.sym} 680 260 0 1 {name=l136 lab=VGP}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 260 0 0 {name=M31 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 840 230 0 1 {name=l137 lab=VGN}
 C {lab_pin.sym} 800 260 0 0 {name=l138 lab=SETTLEB}
-C {lab_pin.sym} 840 290 0 1 {name=l139 lab=GN4}
+C {lab_pin.sym} 840 290 0 1 {name=l139 lab=SN4}
 C {lab_pin.sym} 840 260 0 1 {name=l140 lab=VGN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 260 0 0 {name=M32 L=0.35 W=0.42 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 1000 230 0 1 {name=l141 lab=VGP}
 C {lab_pin.sym} 960 260 0 0 {name=l142 lab=SETTLEB}
-C {lab_pin.sym} 1000 290 0 1 {name=l143 lab=GP4}
+C {lab_pin.sym} 1000 290 0 1 {name=l143 lab=SP4}
 C {lab_pin.sym} 1000 260 0 1 {name=l144 lab=VGP}
+T {gate filter resistors} 1200 -200 0 0 0.3 0.3 {}
+T {0.2 Mohm between each gate and its bias elements, so the settle switch and the
+pseudo-resistors see a small part of the 0.4 V LO ripple and do not rectify it;
+with 0.57 pF at a PMOS gate it still settles in 0.13 us} 1200 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1220 -60 0 0 {name=RFN1 W=0.35 L=213 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1220 -90 0 0 {name=l200 lab=GN1}
+C {lab_pin.sym} 1220 -30 0 0 {name=l201 lab=SN1}
+C {lab_pin.sym} 1200 -60 0 0 {name=l202 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1340 -60 0 0 {name=RFP1 W=0.35 L=213 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1340 -90 0 0 {name=l203 lab=GP1}
+C {lab_pin.sym} 1340 -30 0 0 {name=l204 lab=SP1}
+C {lab_pin.sym} 1320 -60 0 0 {name=l205 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1460 -60 0 0 {name=RFN2 W=0.35 L=213 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1460 -90 0 0 {name=l206 lab=GN2}
+C {lab_pin.sym} 1460 -30 0 0 {name=l207 lab=SN2}
+C {lab_pin.sym} 1440 -60 0 0 {name=l208 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1580 -60 0 0 {name=RFP2 W=0.35 L=213 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1580 -90 0 0 {name=l209 lab=GP2}
+C {lab_pin.sym} 1580 -30 0 0 {name=l210 lab=SP2}
+C {lab_pin.sym} 1560 -60 0 0 {name=l211 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1700 -60 0 0 {name=RFN3 W=0.35 L=213 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 -90 0 0 {name=l212 lab=GN3}
+C {lab_pin.sym} 1700 -30 0 0 {name=l213 lab=SN3}
+C {lab_pin.sym} 1680 -60 0 0 {name=l214 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1820 -60 0 0 {name=RFP3 W=0.35 L=213 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 -90 0 0 {name=l215 lab=GP3}
+C {lab_pin.sym} 1820 -30 0 0 {name=l216 lab=SP3}
+C {lab_pin.sym} 1800 -60 0 0 {name=l217 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1940 -60 0 0 {name=RFN4 W=0.35 L=213 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1940 -90 0 0 {name=l218 lab=GN4}
+C {lab_pin.sym} 1940 -30 0 0 {name=l219 lab=SN4}
+C {lab_pin.sym} 1920 -60 0 0 {name=l220 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2060 -60 0 0 {name=RFP4 W=0.35 L=213 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2060 -90 0 0 {name=l221 lab=GP4}
+C {lab_pin.sym} 2060 -30 0 0 {name=l222 lab=SP4}
+C {lab_pin.sym} 2040 -60 0 0 {name=l223 lab=VSS}
 T {settle inverter} -200 360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -140 420 0 0 {name=M33 L=0.15 W=0.42 nf=1 model=pfet_01v8}
 C {lab_pin.sym} -120 390 0 1 {name=l145 lab=VDD}

@@ -1,0 +1,290 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   Pictrio downconversion mixer datasheet
+.. ---------------------------------------------------------------------------
+
+=========================================
+Pictrio 1452 MHz downconversion mixer IP
+=========================================
+
+1. Description
+==============
+
+Pictrio is a double-balanced downconversion mixer for a 1452 MHz DAB receiver on SKY130,
+with a 2 MHz IF. It runs from 1.26 V to 1.44 V over -20 C to 85 C, and no transistor
+is stacked above another in its signal path.
+
+Each of four sections carries the current of a saturated nfet_01v8_lvt, driven by the
+RF, through a pfet_01v8_lvt held in triode. The LO modulates the channel resistance of
+that PMOS, so the section node carries the product of the RF current and the LO. The
+sections are cross-connected so that RF and LO feedthrough cancel between OUTP and
+OUTN. Each section node is AC-coupled into a complementary pair with equal NMOS and PMOS
+k, biased at its own trip point through pseudo-resistors. Two complementary diode loads
+sum the pair currents into OUTP and OUTN, and two nfet_01v8_lvt source followers,
+AC-coupled again, drive the IF pins. A self-biased inverter a phase buffers the LO. A
+weak-inversion beta multiplier with start-up sets every bias, and a one-shot (SETTLE)
+closes fast-settle switches across the coupling bias elements for about 1 us after
+power-up and after EN rises.
+
+2. Pins
+=======
+
+The IP has the following pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.26 V to 1.44 V, nominal 1.35 V
+   * - EN
+     - input
+     - high enables; low leaves the IP drawing at most 1 uA at typical
+   * - RFP, RFN
+     - input
+     - 1452 MHz from a 100 ohm differential source, AC-coupled on chip
+   * - LOP, LON
+     - input
+     - 1450 MHz, 0 dBm available from 100 ohm differential, AC-coupled on chip, applied
+       before EN rises
+   * - IFP, IFN
+     - output
+     - 2 MHz, each pin loaded by 1 pF in parallel with 10 kohm to VSS
+
+3. Blocks
+=========
+
+Each block is one xschem schematic, and the top level is hand-written SPICE.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Block
+     - Contents
+   * - mixer_core
+     - four RF nfet_01v8_lvt sections with their pfet_01v8_lvt loads, 2 pF RF coupling
+       with 21 kohm bias resistors, LO coupling with VBP bias resistors
+   * - transconductor
+     - four complementary pairs (2/0.15 NMOS, 16/0.35 PMOS) behind 0.1 pF and 0.5 pF
+       couplings, 0.2 Mohm gate filter resistors, anti-series pseudo-resistors and
+       settle switches, two complementary diode loads with enable feet
+   * - lo_buffer
+     - one self-biased inverter a phase with input coupling, switched feedback resistor
+       and footer
+   * - bias
+     - weak-inversion beta multiplier, start-up, enable, the SETTLE one-shot and the
+       replicas for VBN, VBP, VGN, VGP, VBF and VBG
+   * - if_buffer
+     - 2 pF couplings into two 40/0.5 nfet_01v8_lvt followers with sinks, gate bias from
+       VBG with settle switches, standard-threshold drain switches
+
+4. Operating conditions
+=======================
+
+Every figure is taken at four corners, listed below. The gain row also runs every
+corner at 1.26 V and 1.44 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 42
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.35 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.26 V
+     - -20 C
+     - high
+   * - ss_hot
+     - ss
+     - 1.26 V
+     - 85 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.44 V
+     - 85 C
+     - low
+
+5. Performance
+==============
+
+The figures below come from one run of ``signoff run signoff/pictrio.toml`` on the
+schematic of every block, with estimated wire loads. No block is laid out yet, so no
+figure is extracted. The pins are driven through 50 ohm per side, the RF at -30 dBm,
+and the gain is taken in one coherent 500 ns window after 200 ns. Figures that miss
+their limit are marked, and each is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 13 13 13 15
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Conversion gain at the corner's supply (dB)
+     - 13 at tt
+     - 16.52
+     -
+     -
+     -
+   * - Conversion gain at 1.26 V (dB)
+     - 10
+     - 16.15
+     - 20.35
+     - 13.01
+     - 7.45 (missed)
+   * - Conversion gain at 1.44 V (dB)
+     - 10
+     - 16.24
+     - 14.90
+     - 15.99
+     - 10.02
+   * - SSB noise figure, estimate (dB)
+     - 15
+     - 12.94
+     - 12.51
+     - 17.94 (missed)
+     - 17.39 (missed)
+   * - Power (mW)
+     - 13 at tt
+     - 9.19
+     -
+     -
+     -
+   * - Bias error 2 us after a 10 us ramp (%)
+     - 2
+     - 0.56
+     - 0.41
+     - 0.49
+     - 0.62
+   * - LO buffer bias error after the same ramp (%)
+     - 2
+     - 4.5e-6
+     - 9.5e-6
+     - 9.1e-7
+     - 1.6e-6
+   * - LO buffer loop phase margin (deg)
+     - 45
+     - 91.6
+     - 81.3
+     - 88.0
+     - 96.3
+   * - Supply current with EN low (uA)
+     - 1 at tt
+     - 0.0008
+     - 0.00007
+     - 0.0053
+     - 0.081
+   * - Ready time after EN (us)
+     - 3 at tt
+     - 0.81
+     - 3.41
+     - 1.01
+     - 0.51
+   * - IIP3 (dBm)
+     - -8 (model)
+     - not built
+     - not built
+     - not built
+     - not built
+
+The untrimmed IF offset is 6.97 mV, taken as the larger of the mean plus and minus three
+standard deviations over 30 fixed-seed mismatch samples at tt, against a limit of 20 mV.
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the output
+noise is taken from .noise at 2 MHz with the circuit frozen at 16 instants of the LO
+period, averaged, and referred to the source through the transient gain. The image band
+is included. The noise that LO harmonics fold in from the source, and flicker noise, are
+left out.
+
+The section node figures below show the headroom of the core over the LO cycle in the
+same runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner and supply
+     - Lowest node (V)
+     - LO ripple (mV)
+     - Gain (dB)
+     - Power (mW)
+   * - tt 1.35 V
+     - 0.297
+     - 383
+     - 16.52
+     - 9.19
+   * - ss_cold 1.26 V
+     - 0.205
+     - 395
+     - 20.35
+     - 6.15
+   * - ss_cold 1.44 V
+     - 0.044
+     - 588
+     - 14.90
+     - 9.40
+   * - ss_hot 1.26 V
+     - 0.595
+     - 198
+     - 13.01
+     - 7.87
+   * - ff_hot 1.26 V
+     - 0.768
+     - 149
+     - 7.45
+     - 9.30
+   * - ff_hot 1.44 V
+     - 0.757
+     - 219
+     - 10.02
+     - 13.46
+
+At ff_hot the load PMOS is too strong for its gate bias. The section node sits high,
+the LO ripple and the mean section resistance are small, and the gain falls below the
+10 dB row. At ss_cold and 1.44 V the node reaches 0.044 V at the LO peak, where the RF
+device leaves saturation. The design notes give the attempts made so far.
+
+6. Waveforms
+============
+
+The plot below shows the differential IF output over the coherent window and two section
+nodes over four LO periods, from the conversion_gain bench of the same run at tt
+(schematic).
+
+.. image:: if_waveform.png
+
+7. Enable and start-up
+======================
+
+With EN low every block is switched off and the IP draws 0.8 nA at tt. After EN rises
+with the LO running, every bias point, pair gate and follower gate is within 2 % of its
+value in 0.81 us at tt. After a 10 us supply ramp with EN high, every bias point is
+within 0.62 % 2 us after the ramp ends at all four corners.
+
+8. Area
+=======
+
+No block is laid out yet, so the area is not available.
+
+9. Simulation time
+==================
+
+One 1 us transient of the whole IP at tt, with a 20 ps step on one thread, took 41 s
+(ngspice 45, schematic).

@@ -1,0 +1,68 @@
+# Pictrio
+
+Pictrio is a double-balanced downconversion mixer IP for a 1452 MHz DAB receiver on
+SKY130. It runs from 1.26 V to 1.44 V with no transistor stacked above another in the
+signal path. Each of four sections passes the current of an RF-driven saturated
+nfet_01v8_lvt through a triode pfet_01v8_lvt whose channel resistance the LO modulates,
+so the section node carries the product of RF and LO. The sections are cross-connected
+so that RF and LO feedthrough cancel, and each section node is AC-coupled into a
+complementary transconductance pair. Two matched diode loads sum the pair currents into
+the IF voltage, which two source followers drive onto the IF pins. A self-biased
+inverter buffers the LO, and a beta multiplier with start-up, enable and a settle
+one-shot biases every block.
+
+```
+ LOP,LON ─► lo_buffer ─► LOA,LOB ─┐
+                                  ▼
+ RFP,RFN ──────────────────► mixer_core ─► C1..C4 ─► transconductor ─► OUTP,OUTN ─► if_buffer ─► IFP,IFN
+                                  ▲                        ▲                              ▲
+ EN ─► bias ─► VBN,VBP ───────────┘   VGN,VGP,SETTLE ──────┘          VBF,VBG,SETTLE ─────┘
+```
+
+## Results
+
+The table gives the figures of the last sign-off run, `signoff run signoff/pictrio.toml`,
+at the typical corner (tt, 1.35 V, 27 C) unless a row names a corner. Every figure comes from the schematic: no block
+is laid out yet, so nothing here is extracted. The corners and the open rows are in
+doc/datasheet.rst and signoff/pending.
+
+| Figure | Limit | Schematic |
+|---|---|---|
+| Conversion gain | at least 13 dB | 16.52 dB |
+| Conversion gain, worst corner and supply end | at least 10 dB (extracted) | 7.45 dB at ff_hot and 1.26 V, not met |
+| SSB noise figure (estimate from 16 frozen LO phases) | at most 15 dB (extracted) | 12.94 dB at tt, 17.94 dB at ss_hot, not met |
+| Power | at most 13 mW | 9.19 mW |
+| IF offset, 3 sigma of 30 mismatch samples | at most 20 mV | 6.97 mV |
+| Bias error 2 us after a 10 us supply ramp, worst corner | at most 2 % | 0.62 % |
+| LO buffer loop phase margin, worst corner | at least 45 deg | 81.3 deg |
+| Supply current with EN low | at most 1 uA | 0.0008 uA |
+| Ready time after EN rises with the LO running | at most 3 us | 0.81 us |
+| IIP3 | at least -8 dBm (model) | not built yet |
+
+## Set-up
+
+The project needs ngspice, xschem, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy,
+scipy and pytest, and the sign-off command `signoff`, which judges every figure against
+the locked limits. Only a last line of SIGNOFF PASS from `signoff` is signed off. While
+rows stay open it ends in SIGNOFF OPEN, and each open row is listed with its reason in
+signoff/pending.
+
+```
+make sim      # netlists from xschem, then every bench at the typical corner
+make check    # pytest, then signoff run on every configuration in signoff/
+```
+
+`.ci/run` installs the Python packages, calls `make check` and prints signoff/pending.
+The plots in doc/ are drawn by doc/plot_waveforms.py, which also needs matplotlib.
+
+## Contents
+
+| Folder | Contents |
+|---|---|
+| xschem | the five leaf schematics and symbols, two of them typed out by the gen_*.py scripts beside them |
+| spice | pictrio.spice, the hand-written top level |
+| bench | one ngspice deck a bench |
+| measure | tone amplitude, conversion gain and noise figure code called by the benches |
+| signoff | the sign-off configuration, the locked limits copy and the pending list |
+| tests | pytest tests, cases written here and the planted fault patch |
+| doc | datasheet, design review, design notes and plots |
