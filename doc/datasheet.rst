@@ -139,45 +139,45 @@ their limit are marked, and each is listed in signoff/pending.
      - ff_hot
    * - Conversion gain at the corner's supply (dB)
      - 13 at tt
-     - 16.52
+     - 16.40
      -
      -
      -
    * - Conversion gain at 1.26 V (dB)
      - 10
-     - 16.15
-     - 20.35
-     - 13.01
-     - 7.45 (missed)
+     - 15.42
+     - 11.93
+     - 14.92
+     - 12.13
    * - Conversion gain at 1.44 V (dB)
      - 10
-     - 16.24
-     - 14.90
-     - 15.99
-     - 10.02
+     - 16.31
+     - 19.03
+     - 16.46
+     - 11.49
    * - SSB noise figure, estimate (dB)
      - 15
-     - 12.94
-     - 12.51
-     - 17.94 (missed)
-     - 17.39 (missed)
+     - 12.97
+     - 18.18 (missed)
+     - 16.30 (missed)
+     - 19.81 (missed)
    * - Power (mW)
      - 13 at tt
-     - 9.19
+     - 9.22
      -
      -
      -
    * - Bias error 2 us after a 10 us ramp (%)
      - 2
      - 0.56
-     - 0.41
-     - 0.49
-     - 0.62
+     - 0.36
+     - 0.50
+     - 0.63
    * - LO buffer bias error after the same ramp (%)
      - 2
-     - 4.5e-6
-     - 9.5e-6
-     - 9.1e-7
+     - 1.4e-6
+     - 2.2e-6
+     - 1.2e-6
      - 1.6e-6
    * - LO buffer loop phase margin (deg)
      - 45
@@ -192,11 +192,11 @@ their limit are marked, and each is listed in signoff/pending.
      - 0.0053
      - 0.081
    * - Ready time after EN (us)
-     - 3 at tt
-     - 0.81
-     - 3.41
-     - 1.01
-     - 0.51
+     - 3
+     - 0.71
+     - 1.11
+     - 1.11
+     - 0.61
    * - IIP3 (dBm)
      - -8 (model)
      - not built
@@ -204,7 +204,7 @@ their limit are marked, and each is listed in signoff/pending.
      - not built
      - not built
 
-The untrimmed IF offset is 6.97 mV, taken as the larger of the mean plus and minus three
+The untrimmed IF offset is 6.87 mV, taken as the larger of the mean plus and minus three
 standard deviations over 30 fixed-seed mismatch samples at tt, against a limit of 20 mV.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the output
@@ -226,40 +226,64 @@ same runs.
      - Gain (dB)
      - Power (mW)
    * - tt 1.35 V
-     - 0.297
-     - 383
-     - 16.52
-     - 9.19
+     - 0.349
+     - 356
+     - 16.40
+     - 9.22
+   * - tt 1.26 V
+     - 0.455
+     - 267
+     - 15.42
+     - 7.59
+   * - tt 1.44 V
+     - 0.255
+     - 448
+     - 16.31
+     - 11.03
    * - ss_cold 1.26 V
-     - 0.205
-     - 395
-     - 20.35
-     - 6.15
+     - 0.782
+     - 134
+     - 11.93
+     - 6.29
    * - ss_cold 1.44 V
-     - 0.044
-     - 588
-     - 14.90
-     - 9.40
+     - 0.509
+     - 304
+     - 19.03
+     - 9.67
    * - ss_hot 1.26 V
-     - 0.595
-     - 198
-     - 13.01
-     - 7.87
+     - 0.457
+     - 255
+     - 14.92
+     - 7.79
+   * - ss_hot 1.44 V
+     - 0.237
+     - 442
+     - 16.46
+     - 11.09
    * - ff_hot 1.26 V
-     - 0.768
-     - 149
-     - 7.45
-     - 9.30
+     - 0.286
+     - 358
+     - 12.13
+     - 8.80
    * - ff_hot 1.44 V
-     - 0.757
-     - 219
-     - 10.02
-     - 13.46
+     - 0.174
+     - 512
+     - 11.49
+     - 12.62
 
-At ff_hot the load PMOS is too strong for its gate bias. The section node sits high,
-the LO ripple and the mean section resistance are small, and the gain falls below the
-10 dB row. At ss_cold and 1.44 V the node reaches 0.044 V at the LO peak, where the RF
-device leaves saturation. The design notes give the attempts made so far.
+VBP follows a PMOS diode near its threshold in series with an NMOS diode, so the load's
+gate overdrive shrinks at the fast hot corner, where the first replica left the load too
+strong (design notes, section 4). At ss_cold and 1.26 V the replica reaches its supply
+limit (VBP near 40 mV), the load is strongly on, the LO ripple is small and the gain is
+the lowest of the slow corners. At ff_hot and 1.44 V the node reaches 0.174 V at the LO
+peak, and 4 of the 16 frozen noise instants there have an RF device out of saturation,
+which raises the noise estimate at that corner.
+
+The section node capacitance Cn is 154 fF at 1452 MHz at tt, against the 0.2 pF of the
+gain budget, with 5.7 mS of node conductance at the operating point (scratch AC run of
+the whole IP from the tt conversion_gain deck of the same run, LO idle, test current
+into one section node, which carries its RF device, its load, its wire estimate and its
+pair through the coupling).
 
 6. Waveforms
 ============
@@ -275,8 +299,8 @@ nodes over four LO periods, from the conversion_gain bench of the same run at tt
 
 With EN low every block is switched off and the IP draws 0.8 nA at tt. After EN rises
 with the LO running, every bias point, pair gate and follower gate is within 2 % of its
-value in 0.81 us at tt. After a 10 us supply ramp with EN high, every bias point is
-within 0.62 % 2 us after the ramp ends at all four corners.
+value in 0.71 us at tt, and in at most 1.11 us at the other corners. After a 10 us supply ramp with EN high, every bias point is
+within 0.63 % 2 us after the ramp ends at all four corners.
 
 8. Area
 =======
@@ -286,5 +310,5 @@ No block is laid out yet, so the area is not available.
 9. Simulation time
 ==================
 
-One 1 us transient of the whole IP at tt, with a 20 ps step on one thread, took 41 s
-(ngspice 45, schematic).
+One 1 us transient of the whole IP at tt, with a 20 ps step on one thread, took 53 s
+(ngspice 45, schematic; one 1 us pass of the tt conversion_gain deck of the same run).

@@ -180,3 +180,28 @@ so the shift grew to 0.84 V and VDD - VBP reached 1.03 V at ff 85 C and 1.26 V a
 1.12 V at 1.44 V. The gain there was 8.0 dB, and at ss -20 C the node fell to 0.03 V
 (15.6 dB). The attempt was dropped. The shift needs a source that does not grow with
 temperature, and the reference needs better supply rejection.
+
+4.3 Third attempt: threshold-tracking VBP replica
+-------------------------------------------------
+
+The replica is now a 40/0.35 pfet_01v8_lvt diode at about 0.5 uA/um, near the load's
+threshold, in series with a 2/0.15 nfet_01v8_lvt diode at about 10 uA/um, both carrying
+the 21 uA of the VBP sink. Both drops fall at 85 C and in the fast process, so the load's
+overdrive shrinks where the first replica left it too strong. At DC (whole IP, LO idle)
+VDD - VBP is 1.074 V at tt, 0.855 V at ff 85 C and 1.26 V, 0.881 V at 1.44 V and
+1.091 V at ss 85 C. The full sign-off run on the schematic (signoff run
+signoff/pictrio.toml) gave a worst gain of 11.49 dB at ff_hot and 1.44 V, 12.13 dB at
+1.26 V, and 16.40 dB at tt, so the gain row is met at every corner on the schematic.
+
+Two costs remain. Two thresholds in series spread more over process and temperature
+than the load's one: at ss -20 C and 1.26 V the replica asks for more than the supply,
+VBP sits at 41 mV with the sink in triode, and the gain there is 11.93 dB (20.35 dB with
+the first replica). A scratch DC scan of the diode widths and of standard-threshold
+shift devices (21 pairs, six corner and supply points) found no pair that lowers
+ss -20 C and 1.26 V enough while keeping ff 85 C near 0.85 V: the lowest, 1.136 V, came
+with 0.725 V at ff 85 C. At ff 85 C and 1.44 V the node
+reaches 0.174 V at the LO peak, and the noise estimate there rose from 17.39 dB to
+19.81 dB, with 4 of 16 frozen instants out of saturation; at ss -20 C it rose from
+12.51 dB to 18.18 dB with the lower gain. The noise row was already missed at both hot
+corners and stays listed. A replica whose drop follows one threshold plus a
+temperature-flat shift remains the better target for the noise row.

@@ -508,79 +508,103 @@ C {lab_pin.sym} 1220 750 0 1 {name=l_MNBGD_s lab=VSS}
 C {lab_pin.sym} 1220 720 0 1 {name=l_MNBGD_b lab=VSS}
 T {pull-down with EN low} 1290 710 0 0 0.2 0.2 {}
 T {VBP replica} 1840 -1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -1020 0 0 {name=MPBP L=0.35 W=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -1020 0 0 {name=MPBP L=0.35 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 -990 0 1 {name=l_MPBP_d lab=VBP}
-C {lab_pin.sym} 1880 -1020 0 0 {name=l_MPBP_g lab=VBP}
+C {lab_pin.sym} 1920 -990 0 1 {name=l_MPBP_d lab=vbpa}
+C {lab_pin.sym} 1880 -1020 0 0 {name=l_MPBP_g lab=vbpa}
 C {lab_pin.sym} 1920 -1050 0 1 {name=l_MPBP_s lab=VDD}
 C {lab_pin.sym} 1920 -1020 0 1 {name=l_MPBP_b lab=VDD}
-T {43 uA/um gives VSG = 1.05 V at tt} 1990 -1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -900 0 0 {name=MNBP L=1 W=44 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {0.5 uA/um, near the load threshold} 1990 -1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -900 0 0 {name=MNBPS L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 -930 0 1 {name=l_MNBP_d lab=VBP}
-C {lab_pin.sym} 1880 -900 0 0 {name=l_MNBP_g lab=nbias}
-C {lab_pin.sym} 1920 -870 0 1 {name=l_MNBP_s lab=vssa}
-C {lab_pin.sym} 1920 -900 0 1 {name=l_MNBP_b lab=VSS}
-T {21 uA: VDD - VBP near 1.05 V} 1990 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -780 0 0 {name=MPBPU L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1920 -930 0 1 {name=l_MNBPS_d lab=vbpa}
+C {lab_pin.sym} 1880 -900 0 0 {name=l_MNBPS_g lab=vbpa}
+C {lab_pin.sym} 1920 -870 0 1 {name=l_MNBPS_s lab=VBP}
+C {lab_pin.sym} 1920 -900 0 1 {name=l_MNBPS_b lab=VSS}
+T {10 uA/um shift, 0.71 V at tt and 0.65 V at ff 85 C} 1990 -910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -780 0 0 {name=MNBP L=1 W=44 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 -750 0 1 {name=l_MPBPU_d lab=VBP}
-C {lab_pin.sym} 1880 -780 0 0 {name=l_MPBPU_g lab=en_i}
-C {lab_pin.sym} 1920 -810 0 1 {name=l_MPBPU_s lab=VDD}
-C {lab_pin.sym} 1920 -780 0 1 {name=l_MPBPU_b lab=VDD}
-T {pull-up with EN low} 1990 -790 0 0 0.2 0.2 {}
-T {VGP replica} 1840 -600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -520 0 0 {name=MPGP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1920 -810 0 1 {name=l_MNBP_d lab=VBP}
+C {lab_pin.sym} 1880 -780 0 0 {name=l_MNBP_g lab=nbias}
+C {lab_pin.sym} 1920 -750 0 1 {name=l_MNBP_s lab=vssa}
+C {lab_pin.sym} 1920 -780 0 1 {name=l_MNBP_b lab=VSS}
+T {21 uA sink} 1990 -790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -660 0 0 {name=MPBPU L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 -490 0 1 {name=l_MPGP_d lab=VGP}
-C {lab_pin.sym} 1880 -520 0 0 {name=l_MPGP_g lab=VGP}
-C {lab_pin.sym} 1920 -550 0 1 {name=l_MPGP_s lab=VDD}
-C {lab_pin.sym} 1920 -520 0 1 {name=l_MPGP_b lab=VDD}
-T {quarter of a 16/0.35 pair PMOS} 1990 -530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -400 0 0 {name=MNGP L=1 W=27.8 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1920 -630 0 1 {name=l_MPBPU_d lab=VBP}
+C {lab_pin.sym} 1880 -660 0 0 {name=l_MPBPU_g lab=en_i}
+C {lab_pin.sym} 1920 -690 0 1 {name=l_MPBPU_s lab=VDD}
+C {lab_pin.sym} 1920 -660 0 1 {name=l_MPBPU_b lab=VDD}
+T {pull-up with EN low} 1990 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -540 0 0 {name=MPBPA L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 -430 0 1 {name=l_MNGP_d lab=VGP}
-C {lab_pin.sym} 1880 -400 0 0 {name=l_MNGP_g lab=nbias}
-C {lab_pin.sym} 1920 -370 0 1 {name=l_MNGP_s lab=vssa}
-C {lab_pin.sym} 1920 -400 0 1 {name=l_MNGP_b lab=VSS}
-T {15 uA, 1:4 of a pair PMOS} 1990 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -280 0 0 {name=MPGPU L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1920 -510 0 1 {name=l_MPBPA_d lab=vbpa}
+C {lab_pin.sym} 1880 -540 0 0 {name=l_MPBPA_g lab=en_i}
+C {lab_pin.sym} 1920 -570 0 1 {name=l_MPBPA_s lab=VDD}
+C {lab_pin.sym} 1920 -540 0 1 {name=l_MPBPA_b lab=VDD}
+T {pull-up with EN low} 1990 -550 0 0 0.2 0.2 {}
+T {VGP replica} 1840 -360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -280 0 0 {name=MPGP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 -250 0 1 {name=l_MPGPU_d lab=VGP}
-C {lab_pin.sym} 1880 -280 0 0 {name=l_MPGPU_g lab=en_i}
-C {lab_pin.sym} 1920 -310 0 1 {name=l_MPGPU_s lab=VDD}
-C {lab_pin.sym} 1920 -280 0 1 {name=l_MPGPU_b lab=VDD}
-T {pull-up with EN low} 1990 -290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 -250 0 1 {name=l_MPGP_d lab=VGP}
+C {lab_pin.sym} 1880 -280 0 0 {name=l_MPGP_g lab=VGP}
+C {lab_pin.sym} 1920 -310 0 1 {name=l_MPGP_s lab=VDD}
+C {lab_pin.sym} 1920 -280 0 1 {name=l_MPGP_b lab=VDD}
+T {quarter of a 16/0.35 pair PMOS} 1990 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -160 0 0 {name=MNGP L=1 W=27.8 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1920 -190 0 1 {name=l_MNGP_d lab=VGP}
+C {lab_pin.sym} 1880 -160 0 0 {name=l_MNGP_g lab=nbias}
+C {lab_pin.sym} 1920 -130 0 1 {name=l_MNGP_s lab=vssa}
+C {lab_pin.sym} 1920 -160 0 1 {name=l_MNGP_b lab=VSS}
+T {15 uA, 1:4 of a pair PMOS} 1990 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -40 0 0 {name=MPGPU L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1920 -10 0 1 {name=l_MPGPU_d lab=VGP}
+C {lab_pin.sym} 1880 -40 0 0 {name=l_MPGPU_g lab=en_i}
+C {lab_pin.sym} 1920 -70 0 1 {name=l_MPGPU_s lab=VDD}
+C {lab_pin.sym} 1920 -40 0 1 {name=l_MPGPU_b lab=VDD}
+T {pull-up with EN low} 1990 -50 0 0 0.2 0.2 {}
 T {settle one-shot} 2540 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -1020 0 0 {name=MY1 L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"

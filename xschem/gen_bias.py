@@ -100,8 +100,16 @@ def build(params):
             ("MP" + tag + "U", "pfet_01v8", 0.42, 0.25, 1, out, "en_i", "VDD", "VDD", "pull-up with EN low"),
         ]
 
-    group("VBP replica", prep("BP", "VBP", p["wbp"], p["wbprep"], 0.35, 1,
-                              "21 uA: VDD - VBP near 1.05 V", "43 uA/um gives VSG = 1.05 V at tt"))
+    # The load's overdrive must stay near the LO swing at its gate, so VDD - VBP
+    # follows the load threshold (PMOS near 0.5 uA/um) plus an NMOS diode that
+    # falls with it at the fast hot corner; a single PMOS diode moved 0.06 V there.
+    group("VBP replica", [
+        ("MPBP", "pfet_01v8_lvt", p["wbprep"], 0.35, int(p["wbprep"] / 10), "vbpa", "vbpa", "VDD", "VDD", "0.5 uA/um, near the load threshold"),
+        ("MNBPS", "nfet_01v8_lvt", p["wbpn"], 0.15, 1, "vbpa", "vbpa", "VBP", "VSS", "10 uA/um shift, 0.71 V at tt and 0.65 V at ff 85 C"),
+        ("MNBP", "nfet_01v8_lvt", p["wbp"], 1, max(1, int(round(p["wbp"] / 10.0))), "VBP", "nbias", "vssa", "VSS", "21 uA sink"),
+        ("MPBPU", "pfet_01v8", 0.42, 0.25, 1, "VBP", "en_i", "VDD", "VDD", "pull-up with EN low"),
+        ("MPBPA", "pfet_01v8", 0.42, 0.25, 1, "vbpa", "en_i", "VDD", "VDD", "pull-up with EN low"),
+    ])
     group("VGP replica", prep("GP", "VGP", p["wgp"], 4, 0.35, 1,
                               "15 uA, 1:4 of a pair PMOS", "quarter of a 16/0.35 pair PMOS"))
 
@@ -236,7 +244,7 @@ def symbol():
 
 
 DEFAULT = dict(wref=20, nfref=2, wline=8, wbn=19.6, wgn=36, wbf=36, wbg=58.8,
-               wbp=44, wbprep=0.5, wgp=27.8, lref=72, lbg=10.5,
+               wbp=44, wbprep=40, wbpn=2, wgp=27.8, lref=72, lbg=10.5,
                wcs=22.75, ltrip=2.5, lms2=16, lsrc=0.5, lms1=4, lms5=20, wms3=40)
 
 if __name__ == "__main__":

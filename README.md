@@ -28,15 +28,15 @@ doc/datasheet.rst and signoff/pending.
 
 | Figure | Limit | Schematic |
 |---|---|---|
-| Conversion gain | at least 13 dB | 16.52 dB |
-| Conversion gain, worst corner and supply end | at least 10 dB (extracted) | 7.45 dB at ff_hot and 1.26 V, not met |
-| SSB noise figure (estimate from 16 frozen LO phases) | at most 15 dB (extracted) | 12.94 dB at tt, 17.94 dB at ss_hot, not met |
-| Power | at most 13 mW | 9.19 mW |
-| IF offset, 3 sigma of 30 mismatch samples | at most 20 mV | 6.97 mV |
-| Bias error 2 us after a 10 us supply ramp, worst corner | at most 2 % | 0.62 % |
+| Conversion gain | at least 13 dB | 16.40 dB |
+| Conversion gain, worst corner and supply end | at least 10 dB (extracted) | 11.49 dB at ff_hot and 1.44 V, met on the schematic |
+| SSB noise figure (estimate from 16 frozen LO phases) | at most 15 dB (extracted) | 12.97 dB at tt, 19.81 dB at ff_hot, not met |
+| Power | at most 13 mW | 9.22 mW |
+| IF offset, 3 sigma of 30 mismatch samples | at most 20 mV | 6.87 mV |
+| Bias error 2 us after a 10 us supply ramp, worst corner | at most 2 % | 0.63 % |
 | LO buffer loop phase margin, worst corner | at least 45 deg | 81.3 deg |
 | Supply current with EN low | at most 1 uA | 0.0008 uA |
-| Ready time after EN rises with the LO running | at most 3 us | 0.81 us |
+| Ready time after EN rises with the LO running | at most 3 us | 0.71 us |
 | IIP3 | at least -8 dBm (model) | not built yet |
 
 ## Set-up
