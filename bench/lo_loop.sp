@@ -25,32 +25,34 @@ vload      vdd_load    0            {vdd}
 vdrain     load_drain  0            {vdd-0.3}
 vbp        vbp         0            {vdd-1.0}
 
-xcap_a1    LOA  gate_a1  sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
-xcap_a2    LOA  gate_a2  sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
-xcap_b1    LOB  gate_b1  sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
-xcap_b2    LOB  gate_b2  sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
-
-xbias_a1   gate_a1  vbp  0  sky130_fd_pr__res_high_po W=0.35 L=19 mult=1 m=1
-xbias_a2   gate_a2  vbp  0  sky130_fd_pr__res_high_po W=0.35 L=19 mult=1 m=1
-xbias_b1   gate_b1  vbp  0  sky130_fd_pr__res_high_po W=0.35 L=19 mult=1 m=1
-xbias_b2   gate_b2  vbp  0  sky130_fd_pr__res_high_po W=0.35 L=19 mult=1 m=1
+* As in mixer_core: one 22x22 coupling per phase into a gate node that carries
+* two 60/0.35 load PMOS, one VBP bias resistor and 20 fF of wire, and 30 fF of
+* wire on each buffer output as at the top level.
+xcap_a     LOA  gate_a  sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+xcap_b     LOB  gate_b  sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1
+xbias_a    gate_a  vbp  0  sky130_fd_pr__res_high_po W=0.35 L=20 mult=1
+xbias_b    gate_b  vbp  0  sky130_fd_pr__res_high_po W=0.35 L=20 mult=1
+cwire_ga   gate_a  0  20f
+cwire_gb   gate_b  0  20f
+cwire_la   LOA     0  30f
+cwire_lb   LOB     0  30f
 
 .param area_d = 'int((12+1)/2) * 60/12 * 0.29'
 .param area_s = 'int((12+2)/2) * 60/12 * 0.29'
 .param perim_d = '2*int((12+1)/2) * (60/12 + 0.29)'
 .param perim_s = '2*int((12+2)/2) * (60/12 + 0.29)'
-xload_a1   load_drain  gate_a1  vdd_load  vdd_load  sky130_fd_pr__pfet_01v8_lvt
+xload_a1   load_drain  gate_a  vdd_load  vdd_load  sky130_fd_pr__pfet_01v8_lvt
 +          L=0.35 W=60 nf=12 ad={area_d} as={area_s} pd={perim_d} ps={perim_s}
-+          nrd='0.29/60' nrs='0.29/60' sa=0 sb=0 sd=0 mult=1 m=1
-xload_a2   load_drain  gate_a2  vdd_load  vdd_load  sky130_fd_pr__pfet_01v8_lvt
++          nrd='0.29/60' nrs='0.29/60' sa=0 sb=0 sd=0 mult=1
+xload_a2   load_drain  gate_a  vdd_load  vdd_load  sky130_fd_pr__pfet_01v8_lvt
 +          L=0.35 W=60 nf=12 ad={area_d} as={area_s} pd={perim_d} ps={perim_s}
-+          nrd='0.29/60' nrs='0.29/60' sa=0 sb=0 sd=0 mult=1 m=1
-xload_b1   load_drain  gate_b1  vdd_load  vdd_load  sky130_fd_pr__pfet_01v8_lvt
++          nrd='0.29/60' nrs='0.29/60' sa=0 sb=0 sd=0 mult=1
+xload_b1   load_drain  gate_b  vdd_load  vdd_load  sky130_fd_pr__pfet_01v8_lvt
 +          L=0.35 W=60 nf=12 ad={area_d} as={area_s} pd={perim_d} ps={perim_s}
-+          nrd='0.29/60' nrs='0.29/60' sa=0 sb=0 sd=0 mult=1 m=1
-xload_b2   load_drain  gate_b2  vdd_load  vdd_load  sky130_fd_pr__pfet_01v8_lvt
++          nrd='0.29/60' nrs='0.29/60' sa=0 sb=0 sd=0 mult=1
+xload_b2   load_drain  gate_b  vdd_load  vdd_load  sky130_fd_pr__pfet_01v8_lvt
 +          L=0.35 W=60 nf=12 ad={area_d} as={area_s} pd={perim_d} ps={perim_s}
-+          nrd='0.29/60' nrs='0.29/60' sa=0 sb=0 sd=0 mult=1 m=1
++          nrd='0.29/60' nrs='0.29/60' sa=0 sb=0 sd=0 mult=1
 
 * ---------------------------------------------------------------------------
 * Loop probes

@@ -181,10 +181,10 @@ their limit are marked, and each is listed in signoff/pending.
      - 1.6e-6
    * - LO buffer loop phase margin (deg)
      - 45
-     - 91.6
-     - 81.3
-     - 88.0
-     - 96.3
+     - 92.2
+     - 84.0
+     - 88.6
+     - 96.9
    * - Supply current with EN low (uA)
      - 1 at tt
      - 0.0008

@@ -151,6 +151,16 @@ short second pass, with the section nodes already right, now gives the OUTP and 
 means for the measured pass. The offset then read 4.7 mV at 3 sigma (signoff sim
 offset at tt, schematic).
 
+3.5 LO loop bench load
+----------------------
+
+The lo_loop bench loaded each buffer output with two 16x16 couplings and two 19 um bias
+resistors, one per load PMOS, and no wire capacitance, while mixer_core drives both load
+PMOS of a phase from one 22x22 coupling with one 20 um resistor, 20 fF on the gate node
+and 30 fF on the buffer output. The bench now copies the core. The phase margin moved
+from 91.6 deg to 92.2 deg at tt and from 81.3 deg to 84.0 deg at ss_cold (signoff sim
+lo_loop at all four corners, schematic).
+
 4. Gain at the fast hot corner
 ==============================
 

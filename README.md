@@ -34,7 +34,7 @@ doc/datasheet.rst and signoff/pending.
 | Power | at most 13 mW | 9.22 mW |
 | IF offset, 3 sigma of 30 mismatch samples | at most 20 mV | 6.87 mV |
 | Bias error 2 us after a 10 us supply ramp, worst corner | at most 2 % | 0.63 % |
-| LO buffer loop phase margin, worst corner | at least 45 deg | 81.3 deg |
+| LO buffer loop phase margin, worst corner | at least 45 deg | 84.0 deg |
 | Supply current with EN low | at most 1 uA | 0.0008 uA |
 | Ready time after EN rises with the LO running | at most 3 us | 0.71 us |
 | IIP3 | at least -8 dBm (model) | not built yet |
