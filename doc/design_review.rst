@@ -126,4 +126,6 @@ bench, figure or test that covers it.
      - The noise budget omitted signal losses and understated the pair noise, so the
        15 dB row has no margin.
      - The noise figure is measured, and the design notes keep the budget against it.
+       Still open: the estimate is 12.97 dB at tt but misses 15 dB at ss_cold, ss_hot and
+       ff_hot on the schematic, and the row is in the pending list.
      - ``noise.nf_ssb_db`` at every corner
