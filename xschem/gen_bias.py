@@ -104,7 +104,7 @@ def build(params):
     # follows the load threshold (PMOS near 0.5 uA/um) plus an NMOS diode that
     # falls with it at the fast hot corner; a single PMOS diode moved 0.06 V there.
     group("VBP replica", [
-        ("MPBP", "pfet_01v8_lvt", p["wbprep"], 0.35, int(p["wbprep"] / 10), "vbpa", "vbpa", "VDD", "VDD", "0.5 uA/um, near the load threshold"),
+        ("MPBP", "pfet_01v8_lvt", p["wbprep"], 0.35, max(1, int(round(p["wbprep"] / 10.0))), "vbpa", "vbpa", "VDD", "VDD", "0.5 uA/um, near the load threshold"),
         ("MNBPS", "nfet_01v8_lvt", p["wbpn"], 0.15, 1, "vbpa", "vbpa", "VBP", "VSS", "10 uA/um shift, 0.71 V at tt and 0.65 V at ff 85 C"),
         ("MNBP", "nfet_01v8_lvt", p["wbp"], 1, max(1, int(round(p["wbp"] / 10.0))), "VBP", "nbias", "vssa", "VSS", "21 uA sink"),
         ("MPBPU", "pfet_01v8", 0.42, 0.25, 1, "VBP", "en_i", "VDD", "VDD", "pull-up with EN low"),
