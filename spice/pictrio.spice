@@ -6,14 +6,14 @@
 
 * LO path
 xlo   VDD VSS EN LOP LON LOA LOB                       lo_buffer
-xcore VDD VSS RFP RFN LOA LOB VBN VBP C1 C2 C3 C4      mixer_core
+xcore VDD VSS RFP RFN LOA LOB VBN VBP C1 C2 C3 C4 SECM mixer_core
 
 * IF path
 xgm   VDD VSS C1 C2 C3 C4 VGN VGP SETTLE OUTP OUTN     transconductor
 xif   VDD VSS OUTP OUTN VBF VBG SETTLE IFP IFN         if_buffer
 
 * bias and enable
-xbias VDD VSS EN VBN VBP VGN VGP VBF VBG SETTLE        bias
+xbias VDD VSS EN SECM VBN VBP VGN VGP VBF VBG SETTLE   bias
 
 * wire load estimates between blocks
 cwla  LOA  VSS 30f

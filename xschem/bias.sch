@@ -12,13 +12,14 @@ T {ports} -800 -1150 0 0 0.3 0.3 {}
 C {iopin.sym} -760 -1100 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -760 -1070 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -760 -1040 0 0 {name=p3 lab=EN}
-C {iopin.sym} -760 -1010 0 0 {name=p4 lab=VBN}
-C {iopin.sym} -760 -980 0 0 {name=p5 lab=VBP}
-C {iopin.sym} -760 -950 0 0 {name=p6 lab=VGN}
-C {iopin.sym} -760 -920 0 0 {name=p7 lab=VGP}
-C {iopin.sym} -760 -890 0 0 {name=p8 lab=VBF}
-C {iopin.sym} -760 -860 0 0 {name=p9 lab=VBG}
-C {iopin.sym} -760 -830 0 0 {name=p10 lab=SETTLE}
+C {iopin.sym} -760 -1010 0 0 {name=p4 lab=SECM}
+C {iopin.sym} -760 -980 0 0 {name=p5 lab=VBN}
+C {iopin.sym} -760 -950 0 0 {name=p6 lab=VBP}
+C {iopin.sym} -760 -920 0 0 {name=p7 lab=VGN}
+C {iopin.sym} -760 -890 0 0 {name=p8 lab=VGP}
+C {iopin.sym} -760 -860 0 0 {name=p9 lab=VBF}
+C {iopin.sym} -760 -830 0 0 {name=p10 lab=VBG}
+C {iopin.sym} -760 -800 0 0 {name=p11 lab=SETTLE}
 T {enable logic} -260 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -1020 0 0 {name=MEN1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -9,40 +9,43 @@ S {}
 E {}
 T {---------------------------------------------------------------------------
 bias.sym   Bias block symbol
----------------------------------------------------------------------------} -80 -190 0 0 0.2 0.2 {hide=true}
-L 4 -60 -110 60 -110 {}
-L 4 -60 110 60 110 {}
-L 4 -60 -110 -60 110 {}
-L 4 60 -110 60 110 {}
-B 5 -82.5 -92.5 -77.5 -87.5 {name=VDD dir=inout}
-L 4 -80 -90 -60 -90 {}
-T {VDD} -55 -96 0 0 0.2 0.2 {}
-B 5 -82.5 -72.5 -77.5 -67.5 {name=VSS dir=inout}
-L 4 -80 -70 -60 -70 {}
-T {VSS} -55 -76 0 0 0.2 0.2 {}
-B 5 -82.5 -52.5 -77.5 -47.5 {name=EN dir=inout}
-L 4 -80 -50 -60 -50 {}
-T {EN} -55 -56 0 0 0.2 0.2 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=VBN dir=inout}
-L 4 -80 -30 -60 -30 {}
-T {VBN} -55 -36 0 0 0.2 0.2 {}
-B 5 -82.5 -12.5 -77.5 -7.5 {name=VBP dir=inout}
-L 4 -80 -10 -60 -10 {}
-T {VBP} -55 -16 0 0 0.2 0.2 {}
-B 5 -82.5 7.5 -77.5 12.5 {name=VGN dir=inout}
-L 4 -80 10 -60 10 {}
-T {VGN} -55 4 0 0 0.2 0.2 {}
-B 5 -82.5 27.5 -77.5 32.5 {name=VGP dir=inout}
-L 4 -80 30 -60 30 {}
-T {VGP} -55 24 0 0 0.2 0.2 {}
-B 5 -82.5 47.5 -77.5 52.5 {name=VBF dir=inout}
-L 4 -80 50 -60 50 {}
-T {VBF} -55 44 0 0 0.2 0.2 {}
-B 5 -82.5 67.5 -77.5 72.5 {name=VBG dir=inout}
-L 4 -80 70 -60 70 {}
-T {VBG} -55 64 0 0 0.2 0.2 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=SETTLE dir=inout}
-L 4 -80 90 -60 90 {}
-T {SETTLE} -55 84 0 0 0.2 0.2 {}
-T {@symname} 0 -130 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 115 0 0 0.25 0.25 {hcenter=true}
+---------------------------------------------------------------------------} -80 -200 0 0 0.2 0.2 {hide=true}
+L 4 -60 -120 60 -120 {}
+L 4 -60 120 60 120 {}
+L 4 -60 -120 -60 120 {}
+L 4 60 -120 60 120 {}
+B 5 -82.5 -102.5 -77.5 -97.5 {name=VDD dir=inout}
+L 4 -80 -100 -60 -100 {}
+T {VDD} -55 -106 0 0 0.2 0.2 {}
+B 5 -82.5 -82.5 -77.5 -77.5 {name=VSS dir=inout}
+L 4 -80 -80 -60 -80 {}
+T {VSS} -55 -86 0 0 0.2 0.2 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=EN dir=inout}
+L 4 -80 -60 -60 -60 {}
+T {EN} -55 -66 0 0 0.2 0.2 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=SECM dir=inout}
+L 4 -80 -40 -60 -40 {}
+T {SECM} -55 -46 0 0 0.2 0.2 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=VBN dir=inout}
+L 4 -80 -20 -60 -20 {}
+T {VBN} -55 -26 0 0 0.2 0.2 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=VBP dir=inout}
+L 4 -80 0 -60 0 {}
+T {VBP} -55 -6 0 0 0.2 0.2 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=VGN dir=inout}
+L 4 -80 20 -60 20 {}
+T {VGN} -55 14 0 0 0.2 0.2 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=VGP dir=inout}
+L 4 -80 40 -60 40 {}
+T {VGP} -55 34 0 0 0.2 0.2 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=VBF dir=inout}
+L 4 -80 60 -60 60 {}
+T {VBF} -55 54 0 0 0.2 0.2 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=VBG dir=inout}
+L 4 -80 80 -60 80 {}
+T {VBG} -55 74 0 0 0.2 0.2 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=SETTLE dir=inout}
+L 4 -80 100 -60 100 {}
+T {SETTLE} -55 94 0 0 0.2 0.2 {}
+T {@symname} 0 -140 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 125 0 0 0.25 0.25 {hcenter=true}

@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 import sys
 
-PORTS = ["VDD", "VSS", "EN", "VBN", "VBP", "VGN", "VGP", "VBF", "VBG", "SETTLE"]
+PORTS = ["VDD", "VSS", "EN", "SECM", "VBN", "VBP", "VGN", "VGP", "VBF", "VBG", "SETTLE"]
 
 MOS_EXTRA = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'"\n'
              'pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'"\n'

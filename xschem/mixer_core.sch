@@ -20,6 +20,7 @@ C {iopin.sym} -560 -320 0 0 {name=p9 lab=C1}
 C {iopin.sym} -560 -290 0 0 {name=p10 lab=C2}
 C {iopin.sym} -560 -260 0 0 {name=p11 lab=C3}
 C {iopin.sym} -560 -230 0 0 {name=p12 lab=C4}
+C {iopin.sym} -560 -200 0 0 {name=p13 lab=SECM}
 T {RF coupling and gate bias} -300 -600 0 0 0.3 0.3 {}
 T {2 pF, one per RF pin, so each pin drives two RF gates} -300 -570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -260 -480 0 0 {name=C1 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
@@ -175,3 +176,27 @@ C {lab_pin.sym} 220 410 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {capa.sym} 300 380 0 0 {name=C12 value=20f}
 C {lab_pin.sym} 300 350 0 0 {name=l67 sig_type=std_logic lab=GLB}
 C {lab_pin.sym} 300 410 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {section mean for the load loop} 500 -600 0 0 0.3 0.3 {}
+T {50 kohm each: 0.6 % of the node conductance, and its
+4kT/R is 1/40 of the RF device noise at the node} 500 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 540 -480 0 0 {name=R5 W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 540 -510 0 0 {name=l69 sig_type=std_logic lab=C1}
+C {lab_pin.sym} 540 -450 0 0 {name=l70 sig_type=std_logic lab=SECM}
+C {lab_pin.sym} 520 -480 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 640 -480 0 0 {name=R6 W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 640 -510 0 0 {name=l72 sig_type=std_logic lab=C2}
+C {lab_pin.sym} 640 -450 0 0 {name=l73 sig_type=std_logic lab=SECM}
+C {lab_pin.sym} 620 -480 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 740 -480 0 0 {name=R7 W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 740 -510 0 0 {name=l75 sig_type=std_logic lab=C3}
+C {lab_pin.sym} 740 -450 0 0 {name=l76 sig_type=std_logic lab=SECM}
+C {lab_pin.sym} 720 -480 0 0 {name=l77 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 840 -480 0 0 {name=R8 W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 840 -510 0 0 {name=l78 sig_type=std_logic lab=C4}
+C {lab_pin.sym} 840 -450 0 0 {name=l79 sig_type=std_logic lab=SECM}
+C {lab_pin.sym} 820 -480 0 0 {name=l80 sig_type=std_logic lab=VSS}
+T {1 pF: 12.7 MHz with the four resistors, above the loop's
+unity gain, and the LO second harmonic 230 times down} 500 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -320 0 0 {name=C13 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 540 -350 0 0 {name=l81 sig_type=std_logic lab=SECM}
+C {lab_pin.sym} 540 -290 0 0 {name=l82 sig_type=std_logic lab=VSS}

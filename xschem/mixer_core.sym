@@ -23,6 +23,7 @@ B 5 77.5 37.5 82.5 42.5 {name=C1 dir=inout}
 B 5 77.5 57.5 82.5 62.5 {name=C2 dir=inout}
 B 5 77.5 77.5 82.5 82.5 {name=C3 dir=inout}
 B 5 77.5 97.5 82.5 102.5 {name=C4 dir=inout}
+B 5 77.5 117.5 82.5 122.5 {name=SECM dir=inout}
 L 4 -80 -120 -60 -120 {}
 L 4 -80 -100 -60 -100 {}
 L 4 -80 -80 -60 -80 {}
@@ -35,5 +36,6 @@ L 4 60 40 80 40 {}
 L 4 60 60 80 60 {}
 L 4 60 80 80 80 {}
 L 4 60 100 80 100 {}
+L 4 60 120 80 120 {}
 T {@symname} -50 -160 0 0 0.3 0.3 {}
 T {@name} -50 145 0 0 0.2 0.2 {}
