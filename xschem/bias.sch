@@ -508,104 +508,213 @@ C {lab_pin.sym} 1180 720 0 0 {name=l_MNBGD_g lab=enb}
 C {lab_pin.sym} 1220 750 0 1 {name=l_MNBGD_s lab=VSS}
 C {lab_pin.sym} 1220 720 0 1 {name=l_MNBGD_b lab=VSS}
 T {pull-down with EN low} 1290 710 0 0 0.2 0.2 {}
-T {VBP replica} 1840 -1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -1020 0 0 {name=MPBP L=0.35 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {load loop reference} 1140 900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 980 0 0 {name=MNSR L=1 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 -990 0 1 {name=l_MPBP_d lab=vbpa}
-C {lab_pin.sym} 1880 -1020 0 0 {name=l_MPBP_g lab=vbpa}
-C {lab_pin.sym} 1920 -1050 0 1 {name=l_MPBP_s lab=VDD}
-C {lab_pin.sym} 1920 -1020 0 1 {name=l_MPBP_b lab=VDD}
-T {0.5 uA/um, near the load threshold} 1990 -1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -900 0 0 {name=MNBPS L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1220 950 0 1 {name=l_MNSR_d lab=sref}
+C {lab_pin.sym} 1180 980 0 0 {name=l_MNSR_g lab=nbias}
+C {lab_pin.sym} 1220 1010 0 1 {name=l_MNSR_s lab=vssa}
+C {lab_pin.sym} 1220 980 0 1 {name=l_MNSR_b lab=VSS}
+T {4.4 uA, a copy of the nbias diode} 1290 970 0 0 0.2 0.2 {}
+T {load loop amplifier} 1840 -1100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -1020 0 0 {name=MLT L=1 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 -930 0 1 {name=l_MNBPS_d lab=vbpa}
-C {lab_pin.sym} 1880 -900 0 0 {name=l_MNBPS_g lab=vbpa}
-C {lab_pin.sym} 1920 -870 0 1 {name=l_MNBPS_s lab=VBP}
-C {lab_pin.sym} 1920 -900 0 1 {name=l_MNBPS_b lab=VSS}
-T {10 uA/um shift, 0.71 V at tt and 0.65 V at ff 85 C} 1990 -910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -780 0 0 {name=MNBP L=1 W=44 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1920 -1050 0 1 {name=l_MLT_d lab=amp_tail}
+C {lab_pin.sym} 1880 -1020 0 0 {name=l_MLT_g lab=nbias}
+C {lab_pin.sym} 1920 -990 0 1 {name=l_MLT_s lab=vssa}
+C {lab_pin.sym} 1920 -1020 0 1 {name=l_MLT_b lab=VSS}
+T {tail, 4.4 uA, a copy of the nbias diode} 1990 -1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -900 0 0 {name=MLI1 L=2 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 -810 0 1 {name=l_MNBP_d lab=VBP}
-C {lab_pin.sym} 1880 -780 0 0 {name=l_MNBP_g lab=nbias}
-C {lab_pin.sym} 1920 -750 0 1 {name=l_MNBP_s lab=vssa}
-C {lab_pin.sym} 1920 -780 0 1 {name=l_MNBP_b lab=VSS}
-T {21 uA sink} 1990 -790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -660 0 0 {name=MPBPU L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1920 -930 0 1 {name=l_MLI1_d lab=amp_left}
+C {lab_pin.sym} 1880 -900 0 0 {name=l_MLI1_g lab=SECM}
+C {lab_pin.sym} 1920 -870 0 1 {name=l_MLI1_s lab=amp_tail}
+C {lab_pin.sym} 1920 -900 0 1 {name=l_MLI1_b lab=VSS}
+T {input on SECM, 1/2 so gm/I stays near 10} 1990 -910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -780 0 0 {name=MLI2 L=2 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 -630 0 1 {name=l_MPBPU_d lab=VBP}
-C {lab_pin.sym} 1880 -660 0 0 {name=l_MPBPU_g lab=en_i}
-C {lab_pin.sym} 1920 -690 0 1 {name=l_MPBPU_s lab=VDD}
-C {lab_pin.sym} 1920 -660 0 1 {name=l_MPBPU_b lab=VDD}
-T {pull-up with EN low} 1990 -670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -540 0 0 {name=MPBPA L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1920 -810 0 1 {name=l_MLI2_d lab=amp_right}
+C {lab_pin.sym} 1880 -780 0 0 {name=l_MLI2_g lab=sref}
+C {lab_pin.sym} 1920 -750 0 1 {name=l_MLI2_s lab=amp_tail}
+C {lab_pin.sym} 1920 -780 0 1 {name=l_MLI2_b lab=VSS}
+T {input on SREF, equal to MLI1} 1990 -790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -660 0 0 {name=MLP1 L=1 W=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 -510 0 1 {name=l_MPBPA_d lab=vbpa}
-C {lab_pin.sym} 1880 -540 0 0 {name=l_MPBPA_g lab=en_i}
-C {lab_pin.sym} 1920 -570 0 1 {name=l_MPBPA_s lab=VDD}
-C {lab_pin.sym} 1920 -540 0 1 {name=l_MPBPA_b lab=VDD}
-T {pull-up with EN low} 1990 -550 0 0 0.2 0.2 {}
-T {VGP replica} 1840 -360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -280 0 0 {name=MPGP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1920 -630 0 1 {name=l_MLP1_d lab=amp_left}
+C {lab_pin.sym} 1880 -660 0 0 {name=l_MLP1_g lab=amp_left}
+C {lab_pin.sym} 1920 -690 0 1 {name=l_MLP1_s lab=VDD}
+C {lab_pin.sym} 1920 -660 0 1 {name=l_MLP1_b lab=VDD}
+T {PMOS diode, 2 uA in two 2 um fingers} 1990 -670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -540 0 0 {name=MLP2 L=1 W=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 -250 0 1 {name=l_MPGP_d lab=VGP}
-C {lab_pin.sym} 1880 -280 0 0 {name=l_MPGP_g lab=VGP}
-C {lab_pin.sym} 1920 -310 0 1 {name=l_MPGP_s lab=VDD}
-C {lab_pin.sym} 1920 -280 0 1 {name=l_MPGP_b lab=VDD}
-T {quarter of a 16/0.35 pair PMOS} 1990 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -160 0 0 {name=MNGP L=1 W=27.8 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1920 -510 0 1 {name=l_MLP2_d lab=amp_right}
+C {lab_pin.sym} 1880 -540 0 0 {name=l_MLP2_g lab=amp_right}
+C {lab_pin.sym} 1920 -570 0 1 {name=l_MLP2_s lab=VDD}
+C {lab_pin.sym} 1920 -540 0 1 {name=l_MLP2_b lab=VDD}
+T {PMOS diode, equal to MLP1} 1990 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -420 0 0 {name=MLP3 L=1 W=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 -190 0 1 {name=l_MNGP_d lab=VGP}
-C {lab_pin.sym} 1880 -160 0 0 {name=l_MNGP_g lab=nbias}
-C {lab_pin.sym} 1920 -130 0 1 {name=l_MNGP_s lab=vssa}
-C {lab_pin.sym} 1920 -160 0 1 {name=l_MNGP_b lab=VSS}
-T {15 uA, 1:4 of a pair PMOS} 1990 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -40 0 0 {name=MPGPU L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1920 -390 0 1 {name=l_MLP3_d lab=amp_sink}
+C {lab_pin.sym} 1880 -420 0 0 {name=l_MLP3_g lab=amp_right}
+C {lab_pin.sym} 1920 -450 0 1 {name=l_MLP3_s lab=VDD}
+C {lab_pin.sym} 1920 -420 0 1 {name=l_MLP3_b lab=VDD}
+T {copy of MLP2 into the NMOS diode} 1990 -430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -300 0 0 {name=MLN3 L=1 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1920 -10 0 1 {name=l_MPGPU_d lab=VGP}
-C {lab_pin.sym} 1880 -40 0 0 {name=l_MPGPU_g lab=en_i}
-C {lab_pin.sym} 1920 -70 0 1 {name=l_MPGPU_s lab=VDD}
-C {lab_pin.sym} 1920 -40 0 1 {name=l_MPGPU_b lab=VDD}
-T {pull-up with EN low} 1990 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 -330 0 1 {name=l_MLN3_d lab=amp_sink}
+C {lab_pin.sym} 1880 -300 0 0 {name=l_MLN3_g lab=amp_sink}
+C {lab_pin.sym} 1920 -270 0 1 {name=l_MLN3_s lab=vssa}
+C {lab_pin.sym} 1920 -300 0 1 {name=l_MLN3_b lab=VSS}
+T {NMOS diode, 0.25 uA/um} 1990 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -180 0 0 {name=MLPO L=1 W=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1920 -150 0 1 {name=l_MLPO_d lab=VBP}
+C {lab_pin.sym} 1880 -180 0 0 {name=l_MLPO_g lab=amp_left}
+C {lab_pin.sym} 1920 -210 0 1 {name=l_MLPO_s lab=VDD}
+C {lab_pin.sym} 1920 -180 0 1 {name=l_MLPO_b lab=VDD}
+T {output source, fingers of MLP1 for an exact 1:1} 1990 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -60 0 0 {name=MLNO L=1 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1920 -90 0 1 {name=l_MLNO_d lab=VBP}
+C {lab_pin.sym} 1880 -60 0 0 {name=l_MLNO_g lab=amp_sink}
+C {lab_pin.sym} 1920 -30 0 1 {name=l_MLNO_s lab=vssa}
+C {lab_pin.sym} 1920 -60 0 1 {name=l_MLNO_b lab=VSS}
+T {output sink, 0.25 uA/um, saturated down to 0.1 V} 1990 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 60 0 0 {name=MLPU1 L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1920 90 0 1 {name=l_MLPU1_d lab=amp_left}
+C {lab_pin.sym} 1880 60 0 0 {name=l_MLPU1_g lab=en_i}
+C {lab_pin.sym} 1920 30 0 1 {name=l_MLPU1_s lab=VDD}
+C {lab_pin.sym} 1920 60 0 1 {name=l_MLPU1_b lab=VDD}
+T {pull-up with EN low} 1990 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 180 0 0 {name=MLPU2 L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1920 210 0 1 {name=l_MLPU2_d lab=amp_right}
+C {lab_pin.sym} 1880 180 0 0 {name=l_MLPU2_g lab=en_i}
+C {lab_pin.sym} 1920 150 0 1 {name=l_MLPU2_s lab=VDD}
+C {lab_pin.sym} 1920 180 0 1 {name=l_MLPU2_b lab=VDD}
+T {pull-up with EN low} 1990 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 300 0 0 {name=MLND L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1920 270 0 1 {name=l_MLND_d lab=amp_sink}
+C {lab_pin.sym} 1880 300 0 0 {name=l_MLND_g lab=enb}
+C {lab_pin.sym} 1920 330 0 1 {name=l_MLND_s lab=VSS}
+C {lab_pin.sym} 1920 300 0 1 {name=l_MLND_b lab=VSS}
+T {pull-down with EN low} 1990 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 420 0 0 {name=MPBPU L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1920 450 0 1 {name=l_MPBPU_d lab=VBP}
+C {lab_pin.sym} 1880 420 0 0 {name=l_MPBPU_g lab=en_i}
+C {lab_pin.sym} 1920 390 0 1 {name=l_MPBPU_s lab=VDD}
+C {lab_pin.sym} 1920 420 0 1 {name=l_MPBPU_b lab=VDD}
+T {pull-up with EN low} 1990 410 0 0 0.2 0.2 {}
+T {VGP replica} 1840 600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 680 0 0 {name=MPGP L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1920 710 0 1 {name=l_MPGP_d lab=VGP}
+C {lab_pin.sym} 1880 680 0 0 {name=l_MPGP_g lab=VGP}
+C {lab_pin.sym} 1920 650 0 1 {name=l_MPGP_s lab=VDD}
+C {lab_pin.sym} 1920 680 0 1 {name=l_MPGP_b lab=VDD}
+T {quarter of a 16/0.35 pair PMOS} 1990 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 800 0 0 {name=MNGP L=1 W=27.8 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1920 770 0 1 {name=l_MNGP_d lab=VGP}
+C {lab_pin.sym} 1880 800 0 0 {name=l_MNGP_g lab=nbias}
+C {lab_pin.sym} 1920 830 0 1 {name=l_MNGP_s lab=vssa}
+C {lab_pin.sym} 1920 800 0 1 {name=l_MNGP_b lab=VSS}
+T {15 uA, 1:4 of a pair PMOS} 1990 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 920 0 0 {name=MPGPU L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1920 950 0 1 {name=l_MPGPU_d lab=VGP}
+C {lab_pin.sym} 1880 920 0 0 {name=l_MPGPU_g lab=en_i}
+C {lab_pin.sym} 1920 890 0 1 {name=l_MPGPU_s lab=VDD}
+C {lab_pin.sym} 1920 920 0 1 {name=l_MPGPU_b lab=VDD}
+T {pull-up with EN low} 1990 910 0 0 0.2 0.2 {}
 T {settle one-shot} 2540 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -1020 0 0 {name=MY1 L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -798,12 +907,17 @@ C {lab_pin.sym} 3280 -740 0 0 {name=l_RREF_b lab=VSS}
 C {lab_pin.sym} 3300 -770 0 1 {name=l_RREF_p lab=rsrc}
 C {lab_pin.sym} 3300 -710 0 1 {name=l_RREF_m lab=foot2}
 T {72 kohm: 1.1 uA at tt} 3390 -750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3300 -620 0 0 {name=RBG W=0.35 L=10.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 3280 -620 0 0 {name=l_RBG_b lab=VSS}
-C {lab_pin.sym} 3300 -650 0 1 {name=l_RBG_p lab=vgsrc}
-C {lab_pin.sym} 3300 -590 0 1 {name=l_RBG_m lab=VSS}
-T {11 kohm: 0.4 V at 35 uA, like the IF pin} 3390 -630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -500 0 0 {name=CSLOPE model=cap_mim_m3_1 W=22.75 L=22.75 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3300 -530 0 1 {name=l_CSLOPE_p lab=VDD}
-C {lab_pin.sym} 3300 -470 0 1 {name=l_CSLOPE_m lab=slope}
-T {1 pF: SETTLE 1.1 us after EN, 0.65 us after a ramp} 3390 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3300 -620 0 0 {name=RSREF W=0.35 L=91 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3280 -620 0 0 {name=l_RSREF_b lab=VSS}
+C {lab_pin.sym} 3300 -650 0 1 {name=l_RSREF_p lab=VDD}
+C {lab_pin.sym} 3300 -590 0 1 {name=l_RSREF_m lab=sref}
+T {91 kohm sets D, 0.40 V at tt} 3390 -630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3300 -500 0 0 {name=RBG W=0.35 L=10.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3280 -500 0 0 {name=l_RBG_b lab=VSS}
+C {lab_pin.sym} 3300 -530 0 1 {name=l_RBG_p lab=vgsrc}
+C {lab_pin.sym} 3300 -470 0 1 {name=l_RBG_m lab=VSS}
+T {11 kohm: 0.4 V at 35 uA, like the IF pin} 3390 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -380 0 0 {name=CSLOPE model=cap_mim_m3_1 W=22.75 L=22.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3300 -410 0 1 {name=l_CSLOPE_p lab=VDD}
+C {lab_pin.sym} 3300 -350 0 1 {name=l_CSLOPE_m lab=slope}
+T {1 pF: SETTLE 1.1 us after EN, 0.65 us after a ramp} 3390 -390 0 0 0.2 0.2 {}

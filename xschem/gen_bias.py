@@ -100,15 +100,32 @@ def build(params):
             ("MP" + tag + "U", "pfet_01v8", 0.42, 0.25, 1, out, "en_i", "VDD", "VDD", "pull-up with EN low"),
         ]
 
-    # The load's overdrive must stay near the LO swing at its gate, so VDD - VBP
-    # follows the load threshold (PMOS near 0.5 uA/um) plus an NMOS diode that
-    # falls with it at the fast hot corner; a single PMOS diode moved 0.06 V there.
-    group("VBP replica", [
-        ("MPBP", "pfet_01v8_lvt", p["wbprep"], 0.35, max(1, int(round(p["wbprep"] / 10.0))), "vbpa", "vbpa", "VDD", "VDD", "0.5 uA/um, near the load threshold"),
-        ("MNBPS", "nfet_01v8_lvt", p["wbpn"], 0.15, 1, "vbpa", "vbpa", "VBP", "VSS", "10 uA/um shift, 0.71 V at tt and 0.65 V at ff 85 C"),
-        ("MNBP", "nfet_01v8_lvt", p["wbp"], 1, max(1, int(round(p["wbp"] / 10.0))), "VBP", "nbias", "vssa", "VSS", "21 uA sink"),
+    # SREF sits D = Isref * RSREF below VDD. Isref copies the reference, whose
+    # current is a PTAT voltage over a res_high_po, so D tracks ln 8 n kT/q times
+    # RSREF/RREF and follows neither the sheet resistance nor a threshold.
+    group("load loop reference", [
+        ("MNSR", "nfet_01v8_lvt", p["wline"], 1, 1, "sref", "nbias", "vssa", "VSS", "4.4 uA, a copy of the nbias diode"),
+    ])
+
+    # Symmetrical current-mirror OTA. Its output current charges the 3 pF of
+    # the load gates behind the 21 kohm bias resistors, which is the dominant
+    # pole, so VBP needs no capacitor. Mirror ratios use equal finger widths,
+    # because the narrow-width shift of a 2 um finger against a 4 um one
+    # alone offsets SECM by 20 mV.
+    group("load loop amplifier", [
+        ("MLT", "nfet_01v8_lvt", p["wline"], 1, 1, "amp_tail", "nbias", "vssa", "VSS", "tail, 4.4 uA, a copy of the nbias diode"),
+        ("MLI1", "nfet_01v8_lvt", p["wli"], p["lli"], 1, "amp_left", "SECM", "amp_tail", "VSS", "input on SECM, 1/2 so gm/I stays near 10"),
+        ("MLI2", "nfet_01v8_lvt", p["wli"], p["lli"], 1, "amp_right", "sref", "amp_tail", "VSS", "input on SREF, equal to MLI1"),
+        ("MLP1", "pfet_01v8_lvt", 4, 1, 2, "amp_left", "amp_left", "VDD", "VDD", "PMOS diode, 2 uA in two 2 um fingers"),
+        ("MLP2", "pfet_01v8_lvt", 4, 1, 2, "amp_right", "amp_right", "VDD", "VDD", "PMOS diode, equal to MLP1"),
+        ("MLP3", "pfet_01v8_lvt", 4, 1, 2, "amp_sink", "amp_right", "VDD", "VDD", "copy of MLP2 into the NMOS diode"),
+        ("MLN3", "nfet_01v8_lvt", 8, 1, 2, "amp_sink", "amp_sink", "vssa", "VSS", "NMOS diode, 0.25 uA/um"),
+        ("MLPO", "pfet_01v8_lvt", 4, 1, 2, "VBP", "amp_left", "VDD", "VDD", "output source, fingers of MLP1 for an exact 1:1"),
+        ("MLNO", "nfet_01v8_lvt", 8, 1, 2, "VBP", "amp_sink", "vssa", "VSS", "output sink, 0.25 uA/um, saturated down to 0.1 V"),
+        ("MLPU1", "pfet_01v8", 0.42, 0.25, 1, "amp_left", "en_i", "VDD", "VDD", "pull-up with EN low"),
+        ("MLPU2", "pfet_01v8", 0.42, 0.25, 1, "amp_right", "en_i", "VDD", "VDD", "pull-up with EN low"),
+        ("MLND", "nfet_01v8", 0.42, 0.15, 1, "amp_sink", "enb", "VSS", "VSS", "pull-down with EN low"),
         ("MPBPU", "pfet_01v8", 0.42, 0.25, 1, "VBP", "en_i", "VDD", "VDD", "pull-up with EN low"),
-        ("MPBPA", "pfet_01v8", 0.42, 0.25, 1, "vbpa", "en_i", "VDD", "VDD", "pull-up with EN low"),
     ])
     group("VGP replica", prep("GP", "VGP", p["wgp"], 4, 0.35, 1,
                               "15 uA, 1:4 of a pair PMOS", "quarter of a 16/0.35 pair PMOS"))
@@ -134,6 +151,7 @@ def build(params):
     passives = [
         # name, kind, W, L, top, bottom, reason
         ("RREF", "res_high_po", 0.35, p["lref"], "rsrc", "foot2", "72 kohm: 1.1 uA at tt"),
+        ("RSREF", "res_high_po", 0.35, p["lsref"], "VDD", "sref", "91 kohm sets D, 0.40 V at tt"),
         ("RBG", "res_high_po", 0.35, p["lbg"], "vgsrc", "VSS", "11 kohm: 0.4 V at 35 uA, like the IF pin"),
         ("CSLOPE", "cap_mim_m3_1", p["wcs"], p["wcs"], "VDD", "slope", "1 pF: SETTLE 1.1 us after EN, 0.65 us after a ramp"),
     ]
@@ -244,7 +262,7 @@ def symbol():
 
 
 DEFAULT = dict(wref=20, nfref=2, wline=8, wbn=19.6, wgn=36, wbf=36, wbg=58.8,
-               wbp=44, wbprep=40, wbpn=2, wgp=27.8, lref=72, lbg=10.5,
+               lsref=91, wli=1, lli=2, wgp=27.8, lref=72, lbg=10.5,
                wcs=22.75, ltrip=2.5, lms2=16, lsrc=0.5, lms1=4, lms5=20, wms3=40)
 
 if __name__ == "__main__":
