@@ -39,13 +39,13 @@ alterparam ramped=0
 reset
 op
 set opplot = $curplot
-let final = vector(24)
+let final = vector(25)
 let i = 0
-foreach node xdut.vbn xdut.vbp xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4 xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn xdut.xcore.gla xdut.xcore.glb
+foreach node xdut.vbn xdut.vbp xdut.secm xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4 xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn xdut.xcore.gla xdut.xcore.glb
   let final[i] = v($node)
   let i = i + 1
 end
-let i = 20
+let i = 21
 foreach node xdut.xlo.in_a xdut.xlo.in_b xdut.loa xdut.lob
   let final[i] = v($node)
   let i = i + 1
@@ -58,7 +58,7 @@ tran 2n 14u 0 10n
 let error = 0
 let loerror = 0
 let i = 0
-foreach node xdut.vbn xdut.vbp xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4 xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn xdut.xcore.gla xdut.xcore.glb
+foreach node xdut.vbn xdut.vbp xdut.secm xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4 xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn xdut.xcore.gla xdut.xcore.glb
   let target = {$opplot}.final[i]
   let deviation = abs(v($node) - target)/abs(target)
   meas tran worst max deviation from=12u to=14u

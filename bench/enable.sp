@@ -48,9 +48,9 @@ alterparam held=1
 reset
 op
 set opplot = $curplot
-let final = vector(18)
+let final = vector(19)
 let i = 0
-foreach node xdut.vbn xdut.vbp xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4
+foreach node xdut.vbn xdut.vbp xdut.secm xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4
   let final[i] = v($node)
   let i = i + 1
 end
@@ -69,7 +69,7 @@ let ready = 0.5u
 let check = 0.5u
 while check lt 3.9u
   let i = 0
-  foreach node xdut.vbn xdut.vbp xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4
+  foreach node xdut.vbn xdut.vbp xdut.secm xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4
     let target = {$opplot}.final[i]
     let ending = check + 10/1.45g
     meas tran level avg v($node) from=$&check to=$&ending
