@@ -62,6 +62,11 @@ alterparam alo=0.4472
 reset
 tran 20p 4u 0 20p
 
+* The LO moves VBP by about 0.2 V from its LO-idle operating point, so its
+* final value is its mean over the last 72 LO periods of the run. SECM keeps
+* the operating point as its final value.
+meas tran vbp_end avg v(xdut.vbp) from=3.95034u to=4u
+
 * Every node carries some LO ripple, so each one's mean over ten LO
 * periods is checked against its final value every 0.1 us; ready is the
 * end of the last checkpoint window that misses by more than 2 %.
@@ -71,6 +76,9 @@ while check lt 3.9u
   let i = 0
   foreach node xdut.vbn xdut.vbp xdut.secm xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4
     let target = {$opplot}.final[i]
+    if i eq 1
+      let target = vbp_end
+    end
     let ending = check + 10/1.45g
     meas tran level avg v($node) from=$&check to=$&ending
     let late = abs(level - target)/abs(target) gt 0.02
