@@ -215,3 +215,100 @@ reaches 0.174 V at the LO peak, and the noise estimate there rose from 17.39 dB 
 12.51 dB to 18.18 dB with the lower gain. The noise row was already missed at both hot
 corners and stays listed. A replica whose drop follows one threshold plus a
 temperature-flat shift remains the better target for the noise row.
+
+3.6 Scratch runs without the simulator start-up file
+-----------------------------------------------------
+
+A scratch scan of the section drop against a forced VBP ran the sign-off decks with
+plain ``ngspice -b`` outside the sign-off run folder, so the start-up file that the
+sign-off command writes (``ngbehavior=hsa`` among its lines) was not read. The kit's
+models then gave different operating points: at ff 85 C and 1.26 V the same deck read
+7.88 dB and a section mean of 0.70 V, against 11.99 dB and 0.845 V in the sign-off run.
+That scan is void and its figures are not used. Every scratch run now takes the start-up
+file of a sign-off run folder beside its deck.
+
+5. Load loop
+============
+
+5.1 Amplifier and reference
+---------------------------
+
+The VBP replica of note 4.3 is replaced by a symmetrical current-mirror OTA with an
+NMOS input pair, which compares SECM (the mean of the four section nodes through four
+50 kohm resistors and 1 pF) with SREF, and drives VBP. SREF sits D below VDD, where D is
+a copy of the weak-inversion reference current in a 91 kohm res_high_po, so D follows
+the reference's PTAT voltage and cancels the sheet resistance. The load gates' own
+capacitance behind their 21 kohm resistors is the dominant pole, so no capacitor is
+added. Figures of the load_loop bench (frozen LO, 16 instants, schematic): phase margin
+82.0 deg at tt (1.71 MHz), 83.2 deg at ss_cold, 81.7 deg at ss_hot and 81.8 deg at
+ff_hot. The DC loop gain is only about 32, so SECM - SREF reads +0.3 mV at tt and up to
+-6.4 mV at ss_cold with the LO running.
+
+D (DC, LO idle, scratch) is 0.401 V at tt and 1.35 V, 0.279 V at ss -20 C and 1.26 V,
+0.444 V at ss 85 C and 1.26 V, and 0.545 V at ff 85 C and 1.44 V. The choice of D is
+not closed: the scan that was meant to choose it is void (note 3.6) and has not been
+repeated.
+
+5.2 Mirror finger widths
+------------------------
+
+A 2/1 output finger against a 4/1 diode finger gave a mirror ratio of 0.61 instead of
+0.5 and put SECM 21 mV below SREF (scratch DC operating point at tt). Every mirror now
+uses equal finger widths, with the ratio set by the finger count, and the error fell to
+1.3 mV.
+
+5.3 Output ratio and settling
+-----------------------------
+
+With a 1:2 output mirror the loop settled with a time constant of about 200 ns at tt and
+260 ns at ss_cold (scratch transient with the LO running). A 1:1 output doubles slew and
+bandwidth, and the margin stays near 82 deg.
+
+5.4 Longer mirror channels
+--------------------------
+
+Mirrors of L 2 halved the DC error with the LO idle (ff_hot 12.1 mV to 5.7 mV) but
+raised it with the LO running (ss_hot 5.2 mV to 10.3 mV, tt 0.3 mV to 4.5 mV) and cost
+about 3 deg of margin, so L 1 was kept. Cascodes do not fit a VBP range of 0.1 V to
+VDD - 0.4 V.
+
+5.5 Benches with the loop
+-------------------------
+
+The two-pass start pinned the section nodes with ``.ic`` but left SECM, VBP and the
+amplifier nodes free, so VBP railed in the measured pass and the gain read -8.3 dB at
+ss_cold (review case V3). The first pass now runs 600 ns, long enough for the loop to
+move VBP from its LO-idle value (0.51 V to 0.31 V at tt), and the measured passes start
+SECM, VBP and the four amplifier nodes at their means over its last 100 ns. The gain at
+ss_cold then read 19.22 dB at 1.26 V and 19.73 dB at 1.44 V, and the offset row 6.26 mV
+(signoff sim at ss_cold and at tt, schematic). Over the 30 mismatch samples VBP ranges
+from 0.12 V to 0.42 V and the section means by about 30 mV sigma, because the
+amplifier's input offset moves D.
+
+5.6 Steady-state search of the coupled gates
+--------------------------------------------
+
+A search that holds each coupled gate through a damped inductor and moves it by secant
+until its bias network carries no mean current did not converge in 8 steps at tt. The
+circuit itself still settles over about 300 ns (the LO buffer output and the load gates
+with a 70 ns time constant), each step's own charge swamps a mean current of 1 nA over a
+20-period window unless the step runs about 45 ns, and the PMOS pair gates carry 1 nA to
+1.5 nA nearly independently of the gate over 400 mV, so their end point is far from the
+bias. The search is not in the benches.
+
+5.7 Back end with a load resistor (trial, not merged)
+-----------------------------------------------------
+
+A trial of the back end with the open-loop VBP replica put about 8.7 kohm of
+res_high_po between OUTP and OUTN, 5/0.25 and 18/0.35 pairs on 20 uA replicas
+(1.4 mS to 1.9 mS a pair), 1.5/0.35 over 0.42/0.25 diode loads and 1 pF from OUTP and
+OUTN to VSS. Its back end read 9.11 dB to 13.12 dB over the four corners and both supply
+ends (first cut 6.65 dB to 12.90 dB), the gain 17.63 dB and the noise estimate 11.73 dB
+at tt, and power 9.43 mW at tt (signoff sim, schematic). Three failures were met on the
+way. At 50 uA to 75 uA replicas the ripple peaks drove both pair devices into triode and
+the back end read 7.3 dB at tt. With the ripple present the NMOS pair carried 31 uA more
+than the PMOS pair, the PMOS diode load took the difference, and its conductance held
+the back end at 7.4 dB until the VGP replica was raised by 10 %. The second LO harmonic
+of the pair currents swung OUTP by 188 mV at 2.9 GHz, which the 1 pF capacitors cut to
+25 mV. The trial was not merged before the load loop, and the resistor carries only about
+56 % of the load conductance at ff 85 C and 1.44 V, short of the two thirds planned.

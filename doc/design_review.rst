@@ -129,3 +129,32 @@ bench, figure or test that covers it.
        Still open: the estimate is 12.97 dB at tt but misses 15 dB at ss_cold, ss_hot and
        ff_hot on the schematic, and the row is in the pending list.
      - ``noise.nf_ssb_db`` at every corner
+   * - V1
+     - high
+     - A SETTLE started by the reference ends while VDD still rises or before the load
+       loop has settled, so the pair gates carry the rest of the step.
+     - SETTLE is to stay high while VDD rises, until the reference and SECM have settled,
+       and for about 1 us after.
+     - still open: ``enable.ready_us`` reads 3.41 us at tt with the loop in (row ready
+       pending); the 1 us and 100 us ramps are not run
+   * - V2
+     - high
+     - Both pair devices saturated at the ripple peak needs a supply of four times the
+       ripple plus the IF swing.
+     - The rule is dropped. The back end is to be measured with the ripple present.
+     - still open: ``ripple_mv`` is printed at every corner and supply end; the stage split
+       (core and back end) is not printed yet
+   * - V3
+     - medium
+     - The two-pass start pins SECM through the section nodes, and the loop's gain turns
+       a small error into a large VBP step inside the window.
+     - The first pass runs 600 ns and the measured passes start SECM, VBP and the
+       amplifier nodes with ``.ic`` beside the section nodes.
+     - ``conversion_gain.gain_db`` at every corner (-8.3 dB at ss_cold before the fix,
+       19.2 dB after); the searched state and a window-drift figure are not built
+   * - V4
+     - medium
+     - Extraction, the load-loop bench, the search and the offset samples may exceed the
+       CI budget.
+     - CI time is budgeted in core-minutes.
+     - ``load_loop.sim_time_ns`` is printed; CI's own run time is not printed yet
