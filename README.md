@@ -21,22 +21,23 @@ one-shot biases every block.
 
 ## Results
 
-The table gives the figures of the last sign-off run, `signoff run signoff/pictrio.toml`,
+The table gives the figures of the last sign-off run, `signoff run signoff/pictrio.toml` in a clean-clone `.ci/run`,
 at the typical corner (tt, 1.35 V, 27 C) unless a row names a corner. Every figure comes from the schematic: no block
 is laid out yet, so nothing here is extracted. The corners and the open rows are in
 doc/datasheet.rst and signoff/pending.
 
 | Figure | Limit | Schematic |
 |---|---|---|
-| Conversion gain | at least 13 dB | 16.40 dB |
-| Conversion gain, worst corner and supply end | at least 10 dB (extracted) | 11.49 dB at ff_hot and 1.44 V, met on the schematic |
-| SSB noise figure (estimate from 16 frozen LO phases) | at most 15 dB (extracted) | 12.97 dB at tt, 19.81 dB at ff_hot, not met |
-| Power | at most 13 mW | 9.22 mW |
-| IF offset, 3 sigma of 30 mismatch samples | at most 20 mV | 6.87 mV |
-| Bias error 2 us after a 10 us supply ramp, worst corner | at most 2 % | 0.63 % |
+| Conversion gain | at least 13 dB | 16.39 dB |
+| Conversion gain, worst corner and supply end | at least 10 dB (extracted) | 11.41 dB at ff_hot and 1.26 V, met on the schematic |
+| SSB noise figure (estimate from 16 frozen LO phases) | at most 15 dB (extracted) | 12.15 dB at tt, 18.80 dB at ff_hot, not met |
+| Power | at most 13 mW | 9.14 mW |
+| IF offset, 3 sigma of 30 mismatch samples | at most 20 mV | 6.26 mV |
+| Bias error 2 us after a 10 us supply ramp, worst corner | at most 2 % | 0.93 % |
 | LO buffer loop phase margin, worst corner | at least 45 deg | 84.0 deg |
-| Supply current with EN low | at most 1 uA | 0.0008 uA |
-| Ready time after EN rises with the LO running | at most 3 us | 0.71 us |
+| Load loop phase margin with the LO running, worst corner | at least 45 deg | 81.7 deg |
+| Supply current with EN low | at most 1 uA | 0.0009 uA |
+| Ready time after EN rises with the LO running | at most 3 us | 3.41 us, not met |
 | IIP3 | at least -8 dBm (model) | not built yet |
 
 ## Set-up
