@@ -62,7 +62,7 @@ The plots in doc/ are drawn by doc/plot_waveforms.py, which also needs matplotli
 |---|---|
 | xschem | the five leaf schematics and symbols, two of them typed out by the gen_*.py scripts beside them |
 | spice | pictrio.spice, the hand-written top level |
-| bench | one ngspice deck a bench |
+| bench | one ngspice deck a bench, and the load-loop start (loop_start.sp, loop_start.ctl) that the gain, noise and offset decks include |
 | measure | tone amplitude, conversion gain and noise figure code called by the benches |
 | signoff | the sign-off configuration, the locked limits copy and the pending list |
 | tests | pytest tests, cases written here and the planted fault patch |
