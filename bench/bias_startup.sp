@@ -1,18 +1,22 @@
-* bias_startup: Pictrio bias points after a 10 us supply ramp, LO idle
+* bias_startup: Pictrio bias points after 1 us, 10 us and 100 us supply ramps, LO idle
 * ---------------------------------------------------------------------------
-* bias_startup.sp   Bias settling after a 10 us supply ramp
+* bias_startup.sp   Bias settling after supply ramps
 * ---------------------------------------------------------------------------
 
 .include spice/pictrio.spice
 
 * defaults for a run by hand; sign-off sets its own
-.param vdd=1.35
+.param vdd=1.35 ramp_1ms=0
 
 * Supply: the ramp starts from 0 V, or from the full supply for the
 * operating point that gives every final value.
-.param ramped=1
-vdd  vdd 0 pwl(0 {vdd*(1-ramped)} 10u {vdd})
+.param ramped=1 tramp=10u
+vdd  vdd 0 pwl(0 {vdd*(1-ramped)} {tramp} {vdd})
 ren  vdd en 1k
+
+* run mode, read back by the control section
+vmode mode 0 {ramp_1ms}
+rmode mode 0 1k
 
 * RF and LO sources idle
 vrfp srcp 0 0
@@ -34,11 +38,15 @@ cln  ifn 0 1p
 .control
 set num_threads=1
 
-* final values
+* ---------------------------------------------------------------------------
+* Final values
+* ---------------------------------------------------------------------------
 alterparam ramped=0
 reset
 op
 set opplot = $curplot
+let long = v(mode) gt 0.5
+let supply = v(vdd)
 let final = vector(25)
 let i = 0
 foreach node xdut.vbn xdut.vbp xdut.secm xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4 xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn xdut.xcore.gla xdut.xcore.glb
@@ -51,30 +59,91 @@ foreach node xdut.xlo.in_a xdut.xlo.in_b xdut.loa xdut.lob
   let i = i + 1
 end
 
-* ramp from 0 V, then 2 us to 4 us after its end
-alterparam ramped=1
-reset
-tran 2n 14u 0 10n
-let error = 0
-let loerror = 0
-let i = 0
-foreach node xdut.vbn xdut.vbp xdut.secm xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4 xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn xdut.xcore.gla xdut.xcore.glb
-  let target = {$opplot}.final[i]
-  let deviation = abs(v($node) - target)/abs(target)
-  meas tran worst max deviation from=12u to=14u
-  let error = (worst gt error)*worst + (worst le error)*error
-  let i = i + 1
+* ---------------------------------------------------------------------------
+* Ramps
+* ---------------------------------------------------------------------------
+* The slope detector holds SETTLE for 30 us to 70 us after a ramp ends, so
+* each run lasts 120 us past the ramp and its error window, from 2 us after
+* the ramp to the end, takes in the SETTLE edge. A SETTLE that has not
+* fallen 20 us before the end counts as a 100 % error.
+let errors = vector(4)
+let loerrors = vector(4)
+let falls = vector(4)
+let sim_time = 0
+let k = 0
+foreach ramp 1u 10u 100u 1m
+  if k lt 3 or long
+    alterparam ramped=1
+    alterparam tramp=$ramp
+    reset
+    let rampend = $ramp
+    let runend = rampend + 120u
+    let sim_time = sim_time + runend
+    if k lt 3
+      tran 2n $&runend 0 20n
+    else
+      tran 10n $&runend 0 100n
+    end
+    let rampend = {$opplot}.rampend
+    let runend = {$opplot}.runend
+    let from = rampend + 2u
+    let tail = runend - 20u
+    let half = {$opplot}.supply/2
+
+    let error = 0
+    let loerror = 0
+    let i = 0
+    foreach node xdut.vbn xdut.vbp xdut.secm xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4 xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn xdut.xcore.gla xdut.xcore.glb
+      let target = {$opplot}.final[i]
+      let deviation = abs(v($node) - target)/abs(target)
+      meas tran worst max deviation from=$&from to=$&runend
+      let error = (worst gt error)*worst + (worst le error)*error
+      let i = i + 1
+    end
+    foreach node xdut.xlo.in_a xdut.xlo.in_b xdut.loa xdut.lob
+      let target = {$opplot}.final[i]
+      let deviation = abs(v($node) - target)/abs(target)
+      meas tran worst max deviation from=$&from to=$&runend
+      let loerror = (worst gt loerror)*worst + (worst le loerror)*loerror
+      let i = i + 1
+    end
+
+    * SETTLE edge after the ramp
+    meas tran settle_peak max v(xdut.settle) from=0 to=$&from
+    meas tran settle_late max v(xdut.settle) from=$&tail to=$&runend
+    meas tran settle_fall when v(xdut.settle)=$&half fall=last
+    let missing = (settle_peak lt half) or (settle_late gt half/10)
+    let error = missing + (1 - missing)*error
+    let loerror = missing + (1 - missing)*loerror
+    let fall = (1 - missing)*(settle_fall - rampend)
+
+    set tranplot = $curplot
+    setplot $opplot
+    let errors[k] = {$tranplot}.error
+    let loerrors[k] = {$tranplot}.loerror
+    let falls[k] = {$tranplot}.fall
+  end
+  let k = k + 1
 end
-foreach node xdut.xlo.in_a xdut.xlo.in_b xdut.loa xdut.lob
-  let target = {$opplot}.final[i]
-  let deviation = abs(v($node) - target)/abs(target)
-  meas tran worst max deviation from=12u to=14u
-  let loerror = (worst gt loerror)*worst + (worst le loerror)*loerror
-  let i = i + 1
+
+setplot $opplot
+let error_pct = errors[1]*100
+let lo_error_pct = loerrors[1]*100
+let error_1us_pct = errors[0]*100
+let error_100us_pct = errors[2]*100
+let settle_1us_us = falls[0]*1e6
+let settle_10us_us = falls[1]*1e6
+let settle_100us_us = falls[2]*1e6
+let sim_time_ns = sim_time*1e9
+print error_pct lo_error_pct error_1us_pct error_100us_pct
+print settle_1us_us settle_10us_us settle_100us_us
+if long
+  let error_1ms_pct = errors[3]*100
+  let lo_error_1ms_pct = loerrors[3]*100
+  let settle_1ms_us = falls[3]*1e6
+  print error_1ms_pct lo_error_1ms_pct settle_1ms_us
 end
-let error_pct = error*100
-let lo_error_pct = loerror*100
-print error_pct lo_error_pct
+print sim_time_ns
 .endc
 
 .end

@@ -48,6 +48,7 @@ alterparam held=1
 reset
 op
 set opplot = $curplot
+let vdd_level = v(vdd)
 let final = vector(19)
 let i = 0
 foreach node xdut.vbn xdut.vbp xdut.secm xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4
@@ -60,19 +61,26 @@ alterparam held=0
 alterparam enabled=1
 alterparam alo=0.4472
 reset
-tran 20p 4u 0 20p
+tran 20p 5u 0 20p
 
 * The LO moves VBP by about 0.2 V from its LO-idle operating point, so its
 * final value is its mean over the last 72 LO periods of the run. SECM keeps
 * the operating point as its final value.
-meas tran vbp_end avg v(xdut.vbp) from=3.95034u to=4u
+meas tran vbp_end avg v(xdut.vbp) from=4.95034u to=5u
+
+* SETTLE must have fallen at least 1 us before the end of the run, so that
+* the checkpoints below see the gates after their switches open.
+let half = {$opplot}.vdd_level/2
+meas tran settle_fall when v(xdut.settle)=$&half fall=last
+meas tran settle_late max v(xdut.settle) from=4u to=5u
+let settle_us = (settle_fall - 0.5u)*1e6
 
 * Every node carries some LO ripple, so each one's mean over ten LO
 * periods is checked against its final value every 0.1 us; ready is the
 * end of the last checkpoint window that misses by more than 2 %.
 let ready = 0.5u
 let check = 0.5u
-while check lt 3.9u
+while check lt 4.9u
   let i = 0
   foreach node xdut.vbn xdut.vbp xdut.secm xdut.vgn xdut.vgp xdut.vbf xdut.vbg xdut.xif.gfp xdut.xif.gfn xdut.xcore.grp xdut.xcore.grn xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4
     let target = {$opplot}.final[i]
@@ -87,8 +95,12 @@ while check lt 3.9u
   end
   let check = check + 0.1u
 end
+let late_settle = settle_late gt half/10
+let ready = late_settle*5u + (1 - late_settle)*ready
 let ready_us = (ready - 0.5u)*1e6
+let sim_time_ns = (2u + 5u)*1e9
 print ready_us
+print settle_us sim_time_ns
 .endc
 
 .end

@@ -130,17 +130,48 @@ def build(params):
     group("VGP replica", prep("GP", "VGP", p["wgp"], 4, 0.35, 1,
                               "15 uA, 1:4 of a pair PMOS", "quarter of a 16/0.35 pair PMOS"))
 
-    group("settle one-shot", [
-        ("MY1", "pfet_01v8", 0.42, 0.25, 1, "slope", "en_i", "VDD", "VDD", "empties CSLOPE with EN low"),
-        ("MY2", "nfet_01v8_lvt", 1, 1, 1, "slope", "slope", "ysrc", "VSS", "weak-inversion diode, takes the CSLOPE current"),
-        ("MY3", "nfet_01v8", 1, 0.15, 1, "ysrc", "en_i", "VSS", "VSS", "series switch"),
-        ("MY4", "nfet_01v8_lvt", 1, 1, 1, "trip", "slope", "VSS", "VSS", "copy of MY2"),
-        ("MY5", "pfet_01v8_lvt", 2, p["ltrip"], 1, "trip_s", "pref", "VDD", "VDD", "trip current, 0.06 of the reference"),
+    # SETTLE is held while any of three busy inputs is low (trip, window_high,
+    # window_low), and for the CHOLD ramp after the last one clears.
+    group("settle slope detector", [
+        ("MY1", "nfet_01v8", 0.42, 0.15, 1, "slope", "enb", "VSS", "VSS", "empties CSLOPE with EN low, so the EN edge fires nothing"),
+        ("MY2", "nfet_01v8_lvt", 1, 1, 1, "slope", "slope", "VSS", "VSS", "weak-inversion diode, takes the CSLOPE current"),
+        ("MY4", "nfet_01v8_lvt", 16, 1, 16, "trip", "slope", "VSS", "VSS", "16 x MY2 in its own 1 um fingers, so the trip current stays near 20 nA"),
+        ("MY5", "pfet_01v8_lvt", 1, p["ltrip"], 1, "trip_s", "pref", "VDD", "VDD", "trip current, 0.02 of the reference: 0.7 mV/us on CSLOPE"),
         ("MY6", "pfet_01v8", 0.42, 0.25, 1, "trip", "enb", "trip_s", "VDD", "series switch"),
         ("MY7", "nfet_01v8", 0.42, 0.15, 1, "trip", "kick", "VSS", "VSS", "keeps SETTLE high while the start-up acts"),
-        ("MG1", "pfet_01v8", 0.84, 0.25, 1, "nor_m", "enb", "VDD", "VDD", "NOR of trip and enb"),
-        ("MG2", "pfet_01v8", 0.84, 0.25, 1, "settle_n", "trip", "nor_m", "VDD", "NOR"),
-        ("MG3", "nfet_01v8", 0.42, 0.15, 1, "settle_n", "trip", "VSS", "VSS", "NOR"),
+    ])
+
+    # Window on SECM - SREF wider than the loop's static error with the LO
+    # running (6 mV at ss -20 C). Inside it the load-loop OTA is linear, so
+    # the hold that follows covers about ten loop time constants.
+    group("settle loop window", [
+        ("MWT", "nfet_01v8_lvt", 2, 2, 2, "win_tail", "nbias", "vssa", "VSS", "tail, two 1/2 units from nbias, 0.5 uA"),
+        ("MW1", "nfet_01v8_lvt", 4, 2, 1, "win_left", "SECM", "win_tail", "VSS", "input on SECM, weak inversion, 2 mV sigma"),
+        ("MW2", "nfet_01v8_lvt", 4, 2, 1, "win_right", "sref", "win_tail", "VSS", "input on SREF, equal to MW1"),
+        ("MWP1", "pfet_01v8_lvt", 2, 4, 2, "win_left", "win_left", "VDD", "VDD", "PMOS diode, two 1/4 fingers"),
+        ("MWP2", "pfet_01v8_lvt", 2, 4, 2, "win_right", "win_right", "VDD", "VDD", "PMOS diode, equal to MWP1"),
+        ("MWP3", "pfet_01v8_lvt", 3, 4, 3, "window_high", "win_left", "VDD", "VDD", "1.5 x left: high while SECM > SREF - 24 mV"),
+        ("MWP4", "pfet_01v8_lvt", 3, 4, 3, "window_low", "win_right", "VDD", "VDD", "1.5 x right: high while SECM < SREF + 24 mV"),
+        ("MWN3", "nfet_01v8_lvt", 1, 2, 1, "window_high", "nbias", "vssa", "VSS", "half the tail, one unit"),
+        ("MWN4", "nfet_01v8_lvt", 1, 2, 1, "window_low", "nbias", "vssa", "VSS", "half the tail, one unit"),
+        ("MWU1", "pfet_01v8", 0.42, 0.25, 1, "win_left", "en_i", "VDD", "VDD", "pull-up with EN low"),
+        ("MWU2", "pfet_01v8", 0.42, 0.25, 1, "win_right", "en_i", "VDD", "VDD", "pull-up with EN low"),
+        ("MWD1", "nfet_01v8", 0.42, 0.15, 1, "window_high", "enb", "VSS", "VSS", "pull-down with EN low"),
+        ("MWD2", "nfet_01v8", 0.42, 0.15, 1, "window_low", "enb", "VSS", "VSS", "pull-down with EN low"),
+    ])
+
+    group("settle hold", [
+        ("MA1", "pfet_01v8", 0.42, 0.25, 1, "busy", "trip", "VDD", "VDD", "NAND of the three ready inputs"),
+        ("MA2", "pfet_01v8", 0.42, 0.25, 1, "busy", "window_high", "VDD", "VDD", "NAND"),
+        ("MA3", "pfet_01v8", 0.42, 0.25, 1, "busy", "window_low", "VDD", "VDD", "NAND"),
+        ("MA4", "nfet_01v8", 0.42, 0.15, 1, "busy", "trip", "nand_1", "VSS", "NAND"),
+        ("MA5", "nfet_01v8", 0.42, 0.15, 1, "nand_1", "window_high", "nand_2", "VSS", "NAND"),
+        ("MA6", "nfet_01v8", 0.42, 0.15, 1, "nand_2", "window_low", "VSS", "VSS", "NAND"),
+        ("MH1", "nfet_01v8", 0.42, 0.15, 1, "hold", "busy", "VSS", "VSS", "empties CHOLD while busy"),
+        ("MH2", "pfet_01v8_lvt", 1, p["lhold"], 1, "hold", "pref", "VDD", "VDD", "charges CHOLD, 0.02 of the reference"),
+        ("MG1", "pfet_01v8", 0.84, 0.25, 1, "nor_m", "enb", "VDD", "VDD", "NOR of hold and enb"),
+        ("MG2", "pfet_01v8", 0.84, 0.25, 1, "settle_n", "hold", "nor_m", "VDD", "NOR"),
+        ("MG3", "nfet_01v8", 0.42, 0.15, 1, "settle_n", "hold", "VSS", "VSS", "NOR"),
         ("MG4", "nfet_01v8", 0.42, 0.15, 1, "settle_n", "enb", "VSS", "VSS", "NOR"),
         ("MG5", "pfet_01v8", 0.84, 0.25, 1, "settle_b", "settle_n", "VDD", "VDD", "buffer"),
         ("MG6", "nfet_01v8", 0.42, 0.15, 1, "settle_b", "settle_n", "VSS", "VSS", "buffer"),
@@ -153,7 +184,8 @@ def build(params):
         ("RREF", "res_high_po", 0.35, p["lref"], "rsrc", "foot2", "72 kohm: 1.1 uA at tt"),
         ("RSREF", "res_high_po", 0.35, p["lsref"], "VDD", "sref", "91 kohm sets D, 0.40 V at tt"),
         ("RBG", "res_high_po", 0.35, p["lbg"], "vgsrc", "VSS", "11 kohm: 0.4 V at 35 uA, like the IF pin"),
-        ("CSLOPE", "cap_mim_m3_1", p["wcs"], p["wcs"], "VDD", "slope", "1 pF: SETTLE 1.1 us after EN, 0.65 us after a ramp"),
+        ("CSLOPE", "cap_mim_m3_1", p["wcs"], p["wcs"], "VDD", "slope", "2 pF: trips at 0.7 mV/us, half the slope of a 1 ms ramp"),
+        ("CHOLD", "cap_mim_m3_1", p["whold"], p["whold"], "hold", "VSS", "0.1 pF: about 1 us of hold at 55 nA"),
     ]
     return GROUPS, passives
 
@@ -192,8 +224,9 @@ def passive_inst(dev, x, y):
 RULE = "-" * 75
 
 NOTES = [
-    "SETTLE stays high while the CSLOPE current in MY2 exceeds the MY5 current.\n"
-    "It follows the supply slope during power-up, and the EN edge starts it from VDD.",
+    "SETTLE is high while VDD rises faster than 0.7 mV/us, while the start-up kicks,\n"
+    "or while SECM is outside SREF +- 24 mV, and for about 1 us after all three clear.\n"
+    "The slope detector lets go about nUT / 0.7 mV/us (50 us) after a ramp ends.",
     "MS5 keeps the reference dead against leakage at hot corners.\n"
     "MS1 overrides it, so only the start-up can wake the reference.",
     "Every path from VDD to VSS passes an off standard-threshold device with EN low.",
@@ -263,7 +296,7 @@ def symbol():
 
 DEFAULT = dict(wref=20, nfref=2, wline=8, wbn=19.6, wgn=36, wbf=36, wbg=58.8,
                lsref=91, wli=1, lli=2, wgp=27.8, lref=72, lbg=10.5,
-               wcs=22.75, ltrip=2.5, lms2=16, lsrc=0.5, lms1=4, lms5=20, wms3=40)
+               wcs=32, ltrip=2.5, lhold=1.5, whold=7, lms2=16, lsrc=0.5, lms1=4, lms5=20, wms3=40)
 
 if __name__ == "__main__":
     params = dict(DEFAULT)
