@@ -8,7 +8,7 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: all netlists sim check test signoff clean
+.PHONY: all netlists sim ramp_1ms check test signoff clean
 
 all: netlists
 
@@ -27,6 +27,11 @@ sim: netlists
 	@for bench in conversion_gain noise offset bias_startup lo_loop enable; do \
 		signoff sim signoff/pictrio.toml $$bench --corner tt || exit 1; \
 	done
+
+# 1 ms supply ramp, too long for CI; CORNER=ss_cold and so on for the others
+CORNER ?= tt
+ramp_1ms: netlists
+	signoff sim signoff/pictrio.toml bias_startup --corner $(CORNER) --at ramp_1ms=1 --out build/ramp_1ms/$(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -111,11 +111,15 @@ foreach ramp 1u 10u 100u 1m
     * SETTLE edge after the ramp
     meas tran settle_peak max v(xdut.settle) from=0 to=$&from
     meas tran settle_late max v(xdut.settle) from=$&tail to=$&runend
-    meas tran settle_fall when v(xdut.settle)=$&half fall=last
     let missing = (settle_peak lt half) or (settle_late gt half/10)
-    let error = missing + (1 - missing)*error
-    let loerror = missing + (1 - missing)*loerror
-    let fall = (1 - missing)*(settle_fall - rampend)
+    let fall = 0
+    if missing
+      let error = 1
+      let loerror = 1
+    else
+      meas tran settle_fall when v(xdut.settle)=$&half fall=last
+      let fall = settle_fall - rampend
+    end
 
     set tranplot = $curplot
     setplot $opplot

@@ -71,9 +71,12 @@ meas tran vbp_end avg v(xdut.vbp) from=4.95034u to=5u
 * SETTLE must have fallen at least 1 us before the end of the run, so that
 * the checkpoints below see the gates after their switches open.
 let half = {$opplot}.vdd_level/2
-meas tran settle_fall when v(xdut.settle)=$&half fall=last
 meas tran settle_late max v(xdut.settle) from=4u to=5u
-let settle_us = (settle_fall - 0.5u)*1e6
+let settle_us = 4.5
+if settle_late lt half/10
+  meas tran settle_fall when v(xdut.settle)=$&half fall=last
+  let settle_us = (settle_fall - 0.5u)*1e6
+end
 
 * Every node carries some LO ripple, so each one's mean over ten LO
 * periods is checked against its final value every 0.1 us; ready is the

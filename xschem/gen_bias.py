@@ -150,8 +150,10 @@ def build(params):
         ("MW2", "nfet_01v8_lvt", 4, 2, 1, "win_right", "sref", "win_tail", "VSS", "input on SREF, equal to MW1"),
         ("MWP1", "pfet_01v8_lvt", 2, 4, 2, "win_left", "win_left", "VDD", "VDD", "PMOS diode, two 1/4 fingers"),
         ("MWP2", "pfet_01v8_lvt", 2, 4, 2, "win_right", "win_right", "VDD", "VDD", "PMOS diode, equal to MWP1"),
-        ("MWP3", "pfet_01v8_lvt", 3, 4, 3, "window_high", "win_left", "VDD", "VDD", "1.5 x left: high while SECM > SREF - 24 mV"),
-        ("MWP4", "pfet_01v8_lvt", 3, 4, 3, "window_low", "win_right", "VDD", "VDD", "1.5 x right: high while SECM < SREF + 24 mV"),
+        ("MWP3", "pfet_01v8_lvt", 3, 4, 3, "high_src", "win_left", "VDD", "VDD", "1.5 x left: high while SECM > SREF - 27 mV"),
+        ("MWP4", "pfet_01v8_lvt", 3, 4, 3, "low_src", "win_right", "VDD", "VDD", "1.5 x right: high while SECM < SREF + 27 mV"),
+        ("MWS3", "pfet_01v8", 0.42, 0.25, 1, "window_high", "enb", "high_src", "VDD", "series switch on the drain, so the copy ratio holds"),
+        ("MWS4", "pfet_01v8", 0.42, 0.25, 1, "window_low", "enb", "low_src", "VDD", "series switch on the drain"),
         ("MWN3", "nfet_01v8_lvt", 1, 2, 1, "window_high", "nbias", "vssa", "VSS", "half the tail, one unit"),
         ("MWN4", "nfet_01v8_lvt", 1, 2, 1, "window_low", "nbias", "vssa", "VSS", "half the tail, one unit"),
         ("MWU1", "pfet_01v8", 0.42, 0.25, 1, "win_left", "en_i", "VDD", "VDD", "pull-up with EN low"),
@@ -168,7 +170,8 @@ def build(params):
         ("MA5", "nfet_01v8", 0.42, 0.15, 1, "nand_1", "window_high", "nand_2", "VSS", "NAND"),
         ("MA6", "nfet_01v8", 0.42, 0.15, 1, "nand_2", "window_low", "VSS", "VSS", "NAND"),
         ("MH1", "nfet_01v8", 0.42, 0.15, 1, "hold", "busy", "VSS", "VSS", "empties CHOLD while busy"),
-        ("MH2", "pfet_01v8_lvt", 1, p["lhold"], 1, "hold", "pref", "VDD", "VDD", "charges CHOLD, 0.02 of the reference"),
+        ("MH2", "pfet_01v8_lvt", 1, p["lhold"], 1, "hold_src", "pref", "VDD", "VDD", "charges CHOLD, 0.03 of the reference"),
+        ("MH3", "pfet_01v8", 0.42, 0.25, 1, "hold", "enb", "hold_src", "VDD", "series switch"),
         ("MG1", "pfet_01v8", 0.84, 0.25, 1, "nor_m", "enb", "VDD", "VDD", "NOR of hold and enb"),
         ("MG2", "pfet_01v8", 0.84, 0.25, 1, "settle_n", "hold", "nor_m", "VDD", "NOR"),
         ("MG3", "nfet_01v8", 0.42, 0.15, 1, "settle_n", "hold", "VSS", "VSS", "NOR"),
@@ -225,7 +228,7 @@ RULE = "-" * 75
 
 NOTES = [
     "SETTLE is high while VDD rises faster than 0.7 mV/us, while the start-up kicks,\n"
-    "or while SECM is outside SREF +- 24 mV, and for about 1 us after all three clear.\n"
+    "or while SECM is outside SREF +- 27 mV (tt), and for about 1 us after all three clear.\n"
     "The slope detector lets go about nUT / 0.7 mV/us (50 us) after a ramp ends.",
     "MS5 keeps the reference dead against leakage at hot corners.\n"
     "MS1 overrides it, so only the start-up can wake the reference.",
