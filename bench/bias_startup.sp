@@ -62,10 +62,10 @@ end
 * ---------------------------------------------------------------------------
 * Ramps
 * ---------------------------------------------------------------------------
-* The slope detector holds SETTLE for 30 us to 70 us after a ramp ends, so
-* each run lasts 120 us past the ramp and its error window, from 2 us after
+* The slope detector holds SETTLE for 60 us to 140 us after a ramp ends, so
+* each run lasts 200 us past the ramp and its error window, from 2 us after
 * the ramp to the end, takes in the SETTLE edge. A SETTLE that has not
-* fallen 20 us before the end counts as a 100 % error.
+* fallen 30 us before the end counts as a 100 % error.
 let errors = vector(4)
 let loerrors = vector(4)
 let falls = vector(4)
@@ -77,7 +77,7 @@ foreach ramp 1u 10u 100u 1m
     alterparam tramp=$ramp
     reset
     let rampend = $ramp
-    let runend = rampend + 120u
+    let runend = rampend + 200u
     let sim_time = sim_time + runend
     if k lt 3
       tran 2n $&runend 0 20n
@@ -87,7 +87,7 @@ foreach ramp 1u 10u 100u 1m
     let rampend = {$opplot}.rampend
     let runend = {$opplot}.runend
     let from = rampend + 2u
-    let tail = runend - 20u
+    let tail = runend - 30u
     let half = {$opplot}.supply/2
 
     let error = 0

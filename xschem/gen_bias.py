@@ -136,7 +136,7 @@ def build(params):
         ("MY1", "nfet_01v8", 0.42, 0.15, 1, "slope", "enb", "VSS", "VSS", "empties CSLOPE with EN low, so the EN edge fires nothing"),
         ("MY2", "nfet_01v8_lvt", 1, 1, 1, "slope", "slope", "VSS", "VSS", "weak-inversion diode, takes the CSLOPE current"),
         ("MY4", "nfet_01v8_lvt", 16, 1, 16, "trip", "slope", "VSS", "VSS", "16 x MY2 in its own 1 um fingers, so the trip current stays near 20 nA"),
-        ("MY5", "pfet_01v8_lvt", 1, p["ltrip"], 1, "trip_s", "pref", "VDD", "VDD", "trip current, 0.02 of the reference: 0.7 mV/us on CSLOPE"),
+        ("MY5", "pfet_01v8_lvt", 1, p["ltrip"], 1, "trip_s", "pref", "VDD", "VDD", "trip current, 0.01 of the reference: 0.35 mV/us on CSLOPE at tt"),
         ("MY6", "pfet_01v8", 0.42, 0.25, 1, "trip", "enb", "trip_s", "VDD", "series switch"),
         ("MY7", "nfet_01v8", 0.42, 0.15, 1, "trip", "kick", "VSS", "VSS", "keeps SETTLE high while the start-up acts"),
     ])
@@ -187,7 +187,7 @@ def build(params):
         ("RREF", "res_high_po", 0.35, p["lref"], "rsrc", "foot2", "72 kohm: 1.1 uA at tt"),
         ("RSREF", "res_high_po", 0.35, p["lsref"], "VDD", "sref", "91 kohm sets D, 0.40 V at tt"),
         ("RBG", "res_high_po", 0.35, p["lbg"], "vgsrc", "VSS", "11 kohm: 0.4 V at 35 uA, like the IF pin"),
-        ("CSLOPE", "cap_mim_m3_1", p["wcs"], p["wcs"], "VDD", "slope", "2 pF: trips at 0.7 mV/us, half the slope of a 1 ms ramp"),
+        ("CSLOPE", "cap_mim_m3_1", p["wcs"], p["wcs"], "VDD", "slope", "2 pF: trips at 0.35 mV/us at tt, 0.7 mV/us at ff 85 C"),
         ("CHOLD", "cap_mim_m3_1", p["whold"], p["whold"], "hold", "VSS", "0.1 pF: about 1 us of hold at 55 nA"),
     ]
     return GROUPS, passives
@@ -229,7 +229,7 @@ RULE = "-" * 75
 NOTES = [
     "SETTLE is high while VDD rises faster than 0.7 mV/us, while the start-up kicks,\n"
     "or while SECM is outside SREF +- 27 mV (tt), and for about 1 us after all three clear.\n"
-    "The slope detector lets go about nUT / 0.7 mV/us (50 us) after a ramp ends.",
+    "The slope detector lets go about nUT / 0.35 mV/us (90 us at tt) after a ramp ends.",
     "MS5 keeps the reference dead against leakage at hot corners.\n"
     "MS1 overrides it, so only the start-up can wake the reference.",
     "Every path from VDD to VSS passes an off standard-threshold device with EN low.",
@@ -299,7 +299,7 @@ def symbol():
 
 DEFAULT = dict(wref=20, nfref=2, wline=8, wbn=19.6, wgn=36, wbf=36, wbg=58.8,
                lsref=91, wli=1, lli=2, wgp=27.8, lref=72, lbg=10.5,
-               wcs=32, ltrip=2.5, lhold=1.5, whold=7, lms2=16, lsrc=0.5, lms1=4, lms5=20, wms3=40)
+               wcs=32, ltrip=5, lhold=1.5, whold=7, lms2=16, lsrc=0.5, lms1=4, lms5=20, wms3=40)
 
 if __name__ == "__main__":
     params = dict(DEFAULT)
