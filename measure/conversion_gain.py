@@ -31,6 +31,24 @@ def differential_gain(time, out_p, out_n, in_p, in_n, f_out, f_in, start, length
     return output / source
 
 
+def core_gain(time, sections, in_p, in_n, f_out, f_in, start, length):
+    """IF at the section nodes over the differential RF at the pins, as a ratio.
+
+    Sections 1 and 2 feed OUTP and sections 3 and 4 feed OUTN, so the IF
+    at the section nodes is ((C1 + C2) - (C3 + C4)) / 2.
+    """
+    if len(sections) != 4:
+        raise MeasureError(f"{len(sections)} section node columns given for 4")
+    first, second, third, fourth = (np.asarray(values, dtype=float) for values in sections)
+    output = abs(amplitude(time, ((first + second) - (third + fourth)) / 2, f_out, start, length))
+    source = abs(amplitude(time, np.subtract(in_p, in_n), f_in, start, length))
+    if source == 0:
+        raise MeasureError("the input tone has zero amplitude")
+    if output == 0:
+        raise MeasureError("the section nodes carry no IF")
+    return output / source
+
+
 def lowest(time, columns, start, length):
     """Lowest value of any column inside the window."""
     if not columns:
@@ -73,6 +91,8 @@ def add_tone_options(parser):
     parser.add_argument("--out", nargs=2, required=True, metavar=("P", "N"), help="IF pin columns")
     parser.add_argument("--source", nargs=2, required=True, metavar=("P", "N"),
                         help="source columns, behind the source resistors")
+    parser.add_argument("--sections", nargs=4, metavar=("C1", "C2", "C3", "C4"),
+                        help="section node columns for core_gain_db and back_end_db")
     parser.add_argument("--nodes", nargs="+", default=[], help="columns for node_min_v")
     parser.add_argument("--gates", nargs="+", default=[], help="columns for ripple_mv")
     parser.add_argument("--supply", help="supply source current column for power_mw")
@@ -98,7 +118,7 @@ def check_options(options):
 def measure(path, options):
     """Figures of one tone file, in their printed units and order."""
     check_options(options)
-    names = [*options.rf, *options.out, *options.source, *options.nodes, *options.gates]
+    names = [*options.rf, *options.out, *options.source, *(options.sections or []), *options.nodes, *options.gates]
     if options.supply is not None:
         names.append(options.supply)
     columns = read_transient(path, names, options.start, options.length)
@@ -109,6 +129,11 @@ def measure(path, options):
     figures = {}
     gain = differential_gain(time, *pins, *(columns[name] for name in options.rf), options.f_if, options.f_rf, *window)
     figures["gain_db"] = 20 * math.log10(gain)
+    if options.sections:
+        sections = [columns[name] for name in options.sections]
+        core = core_gain(time, sections, *(columns[name] for name in options.rf), options.f_if, options.f_rf, *window)
+        figures["core_gain_db"] = 20 * math.log10(core)
+        figures["back_end_db"] = figures["gain_db"] - figures["core_gain_db"]
     gain = differential_gain(time, *pins, *(columns[name] for name in options.source), options.f_if, options.f_rf, *window)
     figures["gain_source_db"] = 20 * math.log10(gain)
 

@@ -210,6 +210,73 @@ def test_gain_cli_with_one_side_swapped(bench_file):
 
 
 # ---------------------------------------------------------------------------
+# Stage split
+# ---------------------------------------------------------------------------
+
+SECTIONS = ["v(xdut.c1)", "v(xdut.c2)", "v(xdut.c3)", "v(xdut.c4)"]
+
+
+def section_columns(time):
+    """bench_columns with four section nodes carrying 10 mV of IF each.
+
+    Sections 1 and 2 carry the IF in one sign and 3 and 4 in the other, so
+    the differential IF is 20 mV and the core gain over the 10 mV RF is
+    6.021 dB (12.041 dB if the halving were left out). Each node also
+    carries 0.3 V of LO (sections 1 and 4 in one phase, 2 and 3 in the
+    other) and a common IF term, which cancel, and twice the IF outside
+    the window.
+    """
+    columns = bench_columns(time)
+    level = np.where(inside(time), 0.01, 0.02)
+    signal = level * np.cos(2 * np.pi * F_IF * time + math.radians(120))
+    common = 0.01 * np.cos(2 * np.pi * F_IF * time)
+    ripple = cosine(time, 0.3, F_LO)
+    for name, sign, phase in zip(SECTIONS, (1, 1, -1, -1), (1, -1, -1, 1)):
+        columns[name] = 0.9 + sign * signal + phase * ripple + common
+    return columns
+
+
+@pytest.fixture(scope="module")
+def section_file(tmp_path_factory):
+    return write_wrdata(tmp_path_factory.mktemp("sections") / "tone.dat", section_columns(ngspice_time()))
+
+
+def test_core_gain_of_known_sections():
+    time = ngspice_time()
+    columns = section_columns(time)
+    sections = [columns[name] for name in SECTIONS]
+    rf = columns["v(rfp)"], columns["v(rfn)"]
+
+    gain = conversion_gain.core_gain(time, sections, *rf, F_IF, F_RF, START, LENGTH)
+    assert 20 * math.log10(gain) == pytest.approx(6.021, abs=0.01)
+
+    # the OUTN sections in place of the OUTP ones read the same magnitude
+    gain = conversion_gain.core_gain(time, sections[2:] + sections[:2], *rf, F_IF, F_RF, START, LENGTH)
+    assert 20 * math.log10(gain) == pytest.approx(6.021, abs=0.01)
+
+    # one section of each sign swapped cancels the IF
+    gain = conversion_gain.core_gain(time, [sections[0], sections[2], sections[1], sections[3]],
+                                     *rf, F_IF, F_RF, START, LENGTH)
+    assert gain < 1e-3
+    with pytest.raises(MeasureError, match="3 section node columns"):
+        conversion_gain.core_gain(time, sections[:3], *rf, F_IF, F_RF, START, LENGTH)
+
+
+def test_stage_split_cli(section_file):
+    found = figures(run("conversion_gain.py", section_file, *WINDOW_OPTIONS, "--sections", *SECTIONS))
+    assert list(found) == ["gain_db", "core_gain_db", "back_end_db", "gain_source_db"]
+    assert found["gain_db"] == pytest.approx(29.542, abs=0.01)
+    assert found["core_gain_db"] == pytest.approx(6.021, abs=0.01)
+    assert found["back_end_db"] == pytest.approx(29.542 - 6.021, abs=0.01)
+
+
+def test_stage_split_cli_refuses_missing_section(section_file):
+    assert_fails(run("conversion_gain.py", section_file, *WINDOW_OPTIONS,
+                     "--sections", "v(xdut.c1)", "v(xdut.c2)", "v(xdut.c3)", "v(xdut.c9)"))
+    assert_fails(run("conversion_gain.py", section_file, *WINDOW_OPTIONS, "--sections", *SECTIONS[:3]))
+
+
+# ---------------------------------------------------------------------------
 # Worst picks
 # ---------------------------------------------------------------------------
 
