@@ -22,69 +22,69 @@ C {iopin.sym} -560 -360 0 0 {name=p11 lab=OUTN}
 T {gate coupling} -200 -760 0 0 0.3 0.3 {}
 T {0.1 pF, over 10 times the 2/0.15 NMOS gate} -200 -730 0 0 0.2 0.2 {}
 T {0.5 pF, over 10 times the 16/0.35 PMOS gate} -200 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -160 -620 0 0 {name=C1 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -160 -620 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} -160 -650 0 0 {name=l1 lab=C1}
 C {lab_pin.sym} -160 -590 0 0 {name=l2 lab=GN1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -80 -620 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -80 -620 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} -80 -650 0 0 {name=l3 lab=C1}
 C {lab_pin.sym} -80 -590 0 0 {name=l4 lab=GP1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -620 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -620 0 0 {name=C3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -650 0 0 {name=l5 lab=C2}
 C {lab_pin.sym} 0 -590 0 0 {name=l6 lab=GN2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -620 0 0 {name=C4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -620 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 80 -650 0 0 {name=l7 lab=C2}
 C {lab_pin.sym} 80 -590 0 0 {name=l8 lab=GP2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -620 0 0 {name=C5 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -620 0 0 {name=C5 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 160 -650 0 0 {name=l9 lab=C3}
 C {lab_pin.sym} 160 -590 0 0 {name=l10 lab=GN3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -620 0 0 {name=C6 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -620 0 0 {name=C6 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 240 -650 0 0 {name=l11 lab=C3}
 C {lab_pin.sym} 240 -590 0 0 {name=l12 lab=GP3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -620 0 0 {name=C7 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -620 0 0 {name=C7 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 -650 0 0 {name=l13 lab=C4}
 C {lab_pin.sym} 320 -590 0 0 {name=l14 lab=GN4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -620 0 0 {name=C8 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -620 0 0 {name=C8 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -650 0 0 {name=l15 lab=C4}
 C {lab_pin.sym} 400 -590 0 0 {name=l16 lab=GP4}
 T {complementary pairs} -200 -520 0 0 0.3 0.3 {}
 T {equal k: 2/0.15 NMOS against 16/0.35 PMOS, so the pair
 is odd about its bias and LO ripple at the gates leaves no DC} -200 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 -300 0 0 {name=M1 L=0.15 W=2 nf=1 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 -300 0 0 {name=M1 L=0.25 W=5 nf=1 model=nfet_01v8_lvt}
 C {lab_pin.sym} -120 -330 0 1 {name=l17 lab=OUTP}
 C {lab_pin.sym} -160 -300 0 0 {name=l18 lab=GN1}
 C {lab_pin.sym} -120 -270 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} -120 -300 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -140 -400 0 0 {name=M2 L=0.35 W=16 nf=2 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -140 -400 0 0 {name=M2 L=0.35 W=18 nf=2 model=pfet_01v8_lvt}
 C {lab_pin.sym} -120 -430 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} -160 -400 0 0 {name=l22 lab=GP1}
 C {lab_pin.sym} -120 -370 0 1 {name=l23 lab=OUTP}
 C {lab_pin.sym} -120 -400 0 1 {name=l24 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 -300 0 0 {name=M3 L=0.15 W=2 nf=1 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 -300 0 0 {name=M3 L=0.25 W=5 nf=1 model=nfet_01v8_lvt}
 C {lab_pin.sym} 40 -330 0 1 {name=l25 lab=OUTP}
 C {lab_pin.sym} 0 -300 0 0 {name=l26 lab=GN2}
 C {lab_pin.sym} 40 -270 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 40 -300 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 -400 0 0 {name=M4 L=0.35 W=16 nf=2 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 -400 0 0 {name=M4 L=0.35 W=18 nf=2 model=pfet_01v8_lvt}
 C {lab_pin.sym} 40 -430 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 0 -400 0 0 {name=l30 lab=GP2}
 C {lab_pin.sym} 40 -370 0 1 {name=l31 lab=OUTP}
 C {lab_pin.sym} 40 -400 0 1 {name=l32 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 -300 0 0 {name=M5 L=0.15 W=2 nf=1 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 -300 0 0 {name=M5 L=0.25 W=5 nf=1 model=nfet_01v8_lvt}
 C {lab_pin.sym} 200 -330 0 1 {name=l33 lab=OUTN}
 C {lab_pin.sym} 160 -300 0 0 {name=l34 lab=GN3}
 C {lab_pin.sym} 200 -270 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 200 -300 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -400 0 0 {name=M6 L=0.35 W=16 nf=2 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 180 -400 0 0 {name=M6 L=0.35 W=18 nf=2 model=pfet_01v8_lvt}
 C {lab_pin.sym} 200 -430 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 160 -400 0 0 {name=l38 lab=GP3}
 C {lab_pin.sym} 200 -370 0 1 {name=l39 lab=OUTN}
 C {lab_pin.sym} 200 -400 0 1 {name=l40 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 -300 0 0 {name=M7 L=0.15 W=2 nf=1 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 -300 0 0 {name=M7 L=0.25 W=5 nf=1 model=nfet_01v8_lvt}
 C {lab_pin.sym} 360 -330 0 1 {name=l41 lab=OUTN}
 C {lab_pin.sym} 320 -300 0 0 {name=l42 lab=GN4}
 C {lab_pin.sym} 360 -270 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 360 -300 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -400 0 0 {name=M8 L=0.35 W=16 nf=2 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 -400 0 0 {name=M8 L=0.35 W=18 nf=2 model=pfet_01v8_lvt}
 C {lab_pin.sym} 360 -430 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 320 -400 0 0 {name=l46 lab=GP4}
 C {lab_pin.sym} 360 -370 0 1 {name=l47 lab=OUTN}
@@ -265,12 +265,12 @@ C {lab_pin.sym} -120 520 0 1 {name=l152 lab=VSS}
 T {complementary diode loads} 300 360 0 0 0.3 0.3 {}
 T {one sixth of the two pairs on each output, so Gm/gL is set by
 geometry; equal k keeps the load linear, and its trip point is the pairs'} 300 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 500 0 0 {name=M35 L=0.35 W=5.4 nf=1 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 500 0 0 {name=M35 L=0.35 W=2.2 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 360 470 0 1 {name=l153 lab=VDD}
 C {lab_pin.sym} 320 500 0 0 {name=l154 lab=OUTP}
 C {lab_pin.sym} 360 530 0 1 {name=l155 lab=OUTP}
 C {lab_pin.sym} 360 500 0 1 {name=l156 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 600 0 0 {name=M36 L=0.15 W=0.68 nf=1 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 600 0 0 {name=M36 L=0.25 W=0.6 nf=1 model=nfet_01v8_lvt}
 C {lab_pin.sym} 360 570 0 1 {name=l157 lab=OUTP}
 C {lab_pin.sym} 320 600 0 0 {name=l158 lab=OUTP}
 C {lab_pin.sym} 360 630 0 1 {name=l159 lab=FP}
@@ -281,12 +281,12 @@ C {lab_pin.sym} 360 670 0 1 {name=l161 lab=FP}
 C {lab_pin.sym} 320 700 0 0 {name=l162 lab=VGN}
 C {lab_pin.sym} 360 730 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 360 700 0 1 {name=l164 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 500 0 0 {name=M38 L=0.35 W=5.4 nf=1 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 500 0 0 {name=M38 L=0.35 W=2.2 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 660 470 0 1 {name=l165 lab=VDD}
 C {lab_pin.sym} 620 500 0 0 {name=l166 lab=OUTN}
 C {lab_pin.sym} 660 530 0 1 {name=l167 lab=OUTN}
 C {lab_pin.sym} 660 500 0 1 {name=l168 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 600 0 0 {name=M39 L=0.15 W=0.68 nf=1 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 600 0 0 {name=M39 L=0.25 W=0.6 nf=1 model=nfet_01v8_lvt}
 C {lab_pin.sym} 660 570 0 1 {name=l169 lab=OUTN}
 C {lab_pin.sym} 620 600 0 0 {name=l170 lab=OUTN}
 C {lab_pin.sym} 660 630 0 1 {name=l171 lab=FN}
@@ -296,6 +296,24 @@ C {lab_pin.sym} 660 670 0 1 {name=l173 lab=FN}
 C {lab_pin.sym} 620 700 0 0 {name=l174 lab=VGN}
 C {lab_pin.sym} 660 730 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 660 700 0 1 {name=l176 lab=VSS}
+T {load resistor} 1200 360 0 0 0.3 0.3 {}
+T {RLOAD} 1200 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1220 500 0 0 {name=RL1 W=0.35 L=9.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1220 470 0 0 {name=l224 lab=OUTP}
+C {lab_pin.sym} 1220 530 0 0 {name=l225 lab=OUTN}
+C {lab_pin.sym} 1200 500 0 0 {name=l226 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1340 500 0 0 {name=RL2 W=0.35 L=9.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1340 470 0 0 {name=l227 lab=OUTP}
+C {lab_pin.sym} 1340 530 0 0 {name=l228 lab=OUTN}
+C {lab_pin.sym} 1320 500 0 0 {name=l229 lab=VSS}
+T {second-harmonic filter} 1500 360 0 0 0.3 0.3 {}
+T {CF} 1500 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 500 0 0 {name=C11 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1540 470 0 0 {name=l230 lab=OUTP}
+C {lab_pin.sym} 1540 530 0 0 {name=l231 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 500 0 0 {name=C12 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1640 470 0 0 {name=l232 lab=OUTN}
+C {lab_pin.sym} 1640 530 0 0 {name=l233 lab=VSS}
 T {wire load estimates} 800 360 0 0 0.3 0.3 {}
 C {capa.sym} 840 500 0 0 {name=C9 value=20f}
 C {lab_pin.sym} 840 470 0 0 {name=l177 lab=OUTP}
