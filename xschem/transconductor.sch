@@ -265,12 +265,12 @@ C {lab_pin.sym} -120 520 0 1 {name=l152 lab=VSS}
 T {complementary diode loads} 300 360 0 0 0.3 0.3 {}
 T {one sixth of the two pairs on each output, so Gm/gL is set by
 geometry; equal k keeps the load linear, and its trip point is the pairs'} 300 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 500 0 0 {name=M35 L=0.35 W=2.2 nf=1 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 500 0 0 {name=M35 L=0.35 W=1.5 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 360 470 0 1 {name=l153 lab=VDD}
 C {lab_pin.sym} 320 500 0 0 {name=l154 lab=OUTP}
 C {lab_pin.sym} 360 530 0 1 {name=l155 lab=OUTP}
 C {lab_pin.sym} 360 500 0 1 {name=l156 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 600 0 0 {name=M36 L=0.25 W=0.6 nf=1 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 600 0 0 {name=M36 L=0.25 W=0.42 nf=1 model=nfet_01v8_lvt}
 C {lab_pin.sym} 360 570 0 1 {name=l157 lab=OUTP}
 C {lab_pin.sym} 320 600 0 0 {name=l158 lab=OUTP}
 C {lab_pin.sym} 360 630 0 1 {name=l159 lab=FP}
@@ -281,12 +281,12 @@ C {lab_pin.sym} 360 670 0 1 {name=l161 lab=FP}
 C {lab_pin.sym} 320 700 0 0 {name=l162 lab=VGN}
 C {lab_pin.sym} 360 730 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 360 700 0 1 {name=l164 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 500 0 0 {name=M38 L=0.35 W=2.2 nf=1 model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 500 0 0 {name=M38 L=0.35 W=1.5 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 660 470 0 1 {name=l165 lab=VDD}
 C {lab_pin.sym} 620 500 0 0 {name=l166 lab=OUTN}
 C {lab_pin.sym} 660 530 0 1 {name=l167 lab=OUTN}
 C {lab_pin.sym} 660 500 0 1 {name=l168 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 600 0 0 {name=M39 L=0.25 W=0.6 nf=1 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 600 0 0 {name=M39 L=0.25 W=0.42 nf=1 model=nfet_01v8_lvt}
 C {lab_pin.sym} 660 570 0 1 {name=l169 lab=OUTN}
 C {lab_pin.sym} 620 600 0 0 {name=l170 lab=OUTN}
 C {lab_pin.sym} 660 630 0 1 {name=l171 lab=FN}
@@ -298,11 +298,11 @@ C {lab_pin.sym} 660 730 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 660 700 0 1 {name=l176 lab=VSS}
 T {load resistor} 1200 360 0 0 0.3 0.3 {}
 T {RLOAD} 1200 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1220 500 0 0 {name=RL1 W=0.35 L=12.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1220 500 0 0 {name=RL1 W=0.35 L=15.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 470 0 0 {name=l224 lab=OUTP}
 C {lab_pin.sym} 1220 530 0 0 {name=l225 lab=OUTN}
 C {lab_pin.sym} 1200 500 0 0 {name=l226 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1340 500 0 0 {name=RL2 W=0.35 L=12.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1340 500 0 0 {name=RL2 W=0.35 L=15.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1340 470 0 0 {name=l227 lab=OUTP}
 C {lab_pin.sym} 1340 530 0 0 {name=l228 lab=OUTN}
 C {lab_pin.sym} 1320 500 0 0 {name=l229 lab=VSS}
