@@ -398,7 +398,7 @@ C {lab_pin.sym} 1220 -750 0 1 {name=l_MNBND_s lab=VSS}
 C {lab_pin.sym} 1220 -780 0 1 {name=l_MNBND_b lab=VSS}
 T {pull-down with EN low} 1290 -790 0 0 0.2 0.2 {}
 T {VGN replica} 1140 -600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -520 0 0 {name=MPGN L=0.5 W=39 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -520 0 0 {name=MPGN L=0.5 W=31 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -409,7 +409,7 @@ C {lab_pin.sym} 1220 -490 0 1 {name=l_MPGN_d lab=VGN}
 C {lab_pin.sym} 1180 -520 0 0 {name=l_MPGN_g lab=pbias}
 C {lab_pin.sym} 1220 -550 0 1 {name=l_MPGN_s lab=vdda}
 C {lab_pin.sym} 1220 -520 0 1 {name=l_MPGN_b lab=VDD}
-T {25 uA, 1:4 of a pair NMOS} 1290 -530 0 0 0.2 0.2 {}
+T {20 uA, 1:4 of a pair NMOS} 1290 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -400 0 0 {name=MNGN L=0.25 W=1.25 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -582,7 +582,7 @@ C {lab_pin.sym} 1880 -280 0 0 {name=l_MPGP_g lab=VGP}
 C {lab_pin.sym} 1920 -310 0 1 {name=l_MPGP_s lab=VDD}
 C {lab_pin.sym} 1920 -280 0 1 {name=l_MPGP_b lab=VDD}
 T {quarter of an 18/0.35 pair PMOS} 1990 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -160 0 0 {name=MNGP L=1 W=54 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -160 0 0 {name=MNGP L=1 W=43 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -593,7 +593,7 @@ C {lab_pin.sym} 1920 -190 0 1 {name=l_MNGP_d lab=VGP}
 C {lab_pin.sym} 1880 -160 0 0 {name=l_MNGP_g lab=nbias}
 C {lab_pin.sym} 1920 -130 0 1 {name=l_MNGP_s lab=vssa}
 C {lab_pin.sym} 1920 -160 0 1 {name=l_MNGP_b lab=VSS}
-T {25 uA, 1:4 of a pair PMOS} 1990 -170 0 0 0.2 0.2 {}
+T {20 uA, 1:4 of a pair PMOS} 1990 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -40 0 0 {name=MPGPU L=0.25 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

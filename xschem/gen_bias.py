@@ -84,7 +84,7 @@ def build(params):
     group("VBN replica", nrep("BN", "VBN", p["wbn"], 1, 0.15, 1,
                               "15 uA: VBN 0.72 V, RF device at 0.95 mA with VDS near 1 V", "1 um slice of the RF device"))
     group("VGN replica", nrep("GN", "VGN", p["wgn"], 1.25, 0.25, 1,
-                              "25 uA, 1:4 of a pair NMOS", "quarter of a 5/0.25 pair NMOS"))
+                              "20 uA, 1:4 of a pair NMOS", "quarter of a 5/0.25 pair NMOS"))
     group("VBF replica", nrep("BF", "VBF", p["wbf"], 2.5, 2, 1,
                               "25 uA, 1:4 of a sink", "quarter of a 10/2 sink"))
     group("VBG replica", nrep("BG", "VBG", p["wbg"], 10, 0.5, 2,
@@ -111,7 +111,7 @@ def build(params):
         ("MPBPA", "pfet_01v8", 0.42, 0.25, 1, "vbpa", "en_i", "VDD", "VDD", "pull-up with EN low"),
     ])
     group("VGP replica", prep("GP", "VGP", p["wgp"], 4.5, 0.35, 1,
-                              "25 uA, 1:4 of a pair PMOS", "quarter of an 18/0.35 pair PMOS"))
+                              "20 uA, 1:4 of a pair PMOS", "quarter of an 18/0.35 pair PMOS"))
 
     group("settle one-shot", [
         ("MY1", "pfet_01v8", 0.42, 0.25, 1, "slope", "en_i", "VDD", "VDD", "empties CSLOPE with EN low"),
@@ -243,8 +243,8 @@ def symbol():
     return "\n".join(lines) + "\n"
 
 
-DEFAULT = dict(wref=20, nfref=2, wline=8, wbn=19.6, wgn=39, wbf=36, wbg=58.8,
-               wbp=44, wbprep=40, wbpn=2, wgp=54, lref=72, lbg=10.5,
+DEFAULT = dict(wref=20, nfref=2, wline=8, wbn=19.6, wgn=31, wbf=36, wbg=58.8,
+               wbp=44, wbprep=40, wbpn=2, wgp=43, lref=72, lbg=10.5,
                wcs=22.75, ltrip=2.5, lms2=16, lsrc=0.5, lms1=4, lms5=20, wms3=40)
 
 if __name__ == "__main__":

@@ -298,11 +298,11 @@ C {lab_pin.sym} 660 730 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 660 700 0 1 {name=l176 lab=VSS}
 T {load resistor} 1200 360 0 0 0.3 0.3 {}
 T {RLOAD} 1200 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1220 500 0 0 {name=RL1 W=0.35 L=15.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1220 500 0 0 {name=RL1 W=0.35 L=16.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 470 0 0 {name=l224 lab=OUTP}
 C {lab_pin.sym} 1220 530 0 0 {name=l225 lab=OUTN}
 C {lab_pin.sym} 1200 500 0 0 {name=l226 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1340 500 0 0 {name=RL2 W=0.35 L=15.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1340 500 0 0 {name=RL2 W=0.35 L=16.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1340 470 0 0 {name=l227 lab=OUTP}
 C {lab_pin.sym} 1340 530 0 0 {name=l228 lab=OUTN}
 C {lab_pin.sym} 1320 500 0 0 {name=l229 lab=VSS}
