@@ -20,8 +20,8 @@ C {iopin.sym} -560 -420 0 0 {name=p9 lab=SETTLE}
 C {iopin.sym} -560 -390 0 0 {name=p10 lab=OUTP}
 C {iopin.sym} -560 -360 0 0 {name=p11 lab=OUTN}
 T {gate coupling} -200 -760 0 0 0.3 0.3 {}
-T {0.1 pF, over 10 times the 2/0.15 NMOS gate} -200 -730 0 0 0.2 0.2 {}
-T {0.5 pF, over 10 times the 16/0.35 PMOS gate} -200 -710 0 0 0.2 0.2 {}
+T {0.4 pF, over 10 times the 5/0.25 NMOS gate and its filter resistor end} -200 -730 0 0 0.2 0.2 {}
+T {0.8 pF, about 20 times the 18/0.35 PMOS gate, so the IF Miller load costs under 1 dB} -200 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -160 -620 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} -160 -650 0 0 {name=l1 lab=C1}
 C {lab_pin.sym} -160 -590 0 0 {name=l2 lab=GN1}
@@ -47,8 +47,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -620 0 0 {name=C8 model=cap_mim_m3_1 W=20 
 C {lab_pin.sym} 400 -650 0 0 {name=l15 lab=C4}
 C {lab_pin.sym} 400 -590 0 0 {name=l16 lab=GP4}
 T {complementary pairs} -200 -520 0 0 0.3 0.3 {}
-T {equal k: 2/0.15 NMOS against 16/0.35 PMOS, so the pair
-is odd about its bias and LO ripple at the gates leaves no DC} -200 -490 0 0 0.2 0.2 {}
+T {5/0.25 NMOS against 18/0.35 PMOS, near 0.2 mA with the LO running and 42 fF at the
+section node; the NMOS width makes the pair's rectified ripple current close to zero, and
+L 0.25 halves it against L 0.15. Higher current put both devices in triode at the ripple peaks} -200 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 -300 0 0 {name=M1 L=0.25 W=5 nf=1 model=nfet_01v8_lvt}
 C {lab_pin.sym} -120 -330 0 1 {name=l17 lab=OUTP}
 C {lab_pin.sym} -160 -300 0 0 {name=l18 lab=GN1}
@@ -263,8 +264,8 @@ C {lab_pin.sym} -160 520 0 0 {name=l150 lab=SETTLE}
 C {lab_pin.sym} -120 550 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} -120 520 0 1 {name=l152 lab=VSS}
 T {complementary diode loads} 300 360 0 0 0.3 0.3 {}
-T {one sixth of the two pairs on each output, so Gm/gL is set by
-geometry; equal k keeps the load linear, and its trip point is the pairs'} 300 390 0 0 0.2 0.2 {}
+T {small, so they only set the common mode; their conductance stays under 1/RLOAD
+at ff 85 C and 1.44 V, and they are nearly off at ss -20 C} 300 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 340 500 0 0 {name=M35 L=0.35 W=1.5 nf=1 model=pfet_01v8_lvt}
 C {lab_pin.sym} 360 470 0 1 {name=l153 lab=VDD}
 C {lab_pin.sym} 320 500 0 0 {name=l154 lab=OUTP}
@@ -297,7 +298,8 @@ C {lab_pin.sym} 620 700 0 0 {name=l174 lab=VGN}
 C {lab_pin.sym} 660 730 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 660 700 0 1 {name=l176 lab=VSS}
 T {load resistor} 1200 360 0 0 0.3 0.3 {}
-T {RLOAD} 1200 390 0 0 0.2 0.2 {}
+T {two 17 kohm res_high_po in parallel, 8.7 kohm, of the width of RREF so that Gm R
+tracks the reference; most of the differential load, because a diode alone limits IIP3} 1200 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1220 500 0 0 {name=RL1 W=0.35 L=16.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1220 470 0 0 {name=l224 lab=OUTP}
 C {lab_pin.sym} 1220 530 0 0 {name=l225 lab=OUTN}
@@ -307,7 +309,8 @@ C {lab_pin.sym} 1340 470 0 0 {name=l227 lab=OUTP}
 C {lab_pin.sym} 1340 530 0 0 {name=l228 lab=OUTN}
 C {lab_pin.sym} 1320 500 0 0 {name=l229 lab=VSS}
 T {second-harmonic filter} 1500 360 0 0 0.3 0.3 {}
-T {CF} 1500 390 0 0 0.2 0.2 {}
+T {1 pF from each output to VSS: the pairs' second-order ripple current adds at OUTP
+and OUTN in common, and without it swung them by 0.19 V at 2.9 GHz} 1500 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 500 0 0 {name=C11 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1540 470 0 0 {name=l230 lab=OUTP}
 C {lab_pin.sym} 1540 530 0 0 {name=l231 lab=VSS}
