@@ -8,7 +8,7 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: all netlists sim ramp_1ms check test signoff clean
+.PHONY: all netlists sim ramp_1ms crossings check test signoff clean
 
 all: netlists
 
@@ -24,7 +24,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* to $@"; cat build/xschem/$*.log; exit 1; }
 
 sim: netlists
-	@for bench in conversion_gain noise offset bias_startup lo_loop enable; do \
+	@for bench in conversion_gain noise offset bias_startup lo_loop load_loop enable; do \
 		signoff sim signoff/pictrio.toml $$bench --corner tt || exit 1; \
 	done
 
@@ -32,6 +32,19 @@ sim: netlists
 CORNER ?= tt
 ramp_1ms: netlists
 	signoff sim signoff/pictrio.toml bias_startup --corner $(CORNER) --at ramp_1ms=1 --out build/ramp_1ms/$(CORNER)
+
+# shortest bench of each block at the corner crossings, too long for CI;
+# every run's printout lands in build/crossings/CORNER.BENCH.log
+CROSSINGS := ss_cold_lowrc ff_hot_low_highrc ss_hot_high
+crossings: netlists
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+		for bench in lo_loop load_loop bias_startup enable conversion_gain; do \
+			signoff sim bench/crossings.toml $$bench --corner $$corner \
+				--out build/crossings/$$corner/$$bench > build/crossings/$$corner.$$bench.log 2>&1; \
+			echo "== $$corner $$bench (exit $$?)"; grep -E '^(row|$$bench )' build/crossings/$$corner.$$bench.log; \
+		done; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests
