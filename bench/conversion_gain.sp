@@ -48,6 +48,8 @@ set num_threads=1
 * Second pass, RF idle: OUTP and OUTN means once the pair gates start at
 * their steady charge. OUTP and OUTN relax in nanoseconds from their .ic.
 tran 20p 100n 0 20p
+let simt = {$simplot}.simt + time[length(time)-1]
+set simplot = $curplot
 meas tran mean5 avg v(xdut.outp) from=50n to=100n
 meas tran mean6 avg v(xdut.outn) from=50n to=100n
 alterparam ic5=$&mean5
@@ -57,6 +59,10 @@ reset
 
 * third pass, window 200 ns to 700 ns
 tran 20p 700n 0 20p
+let simt = {$simplot}.simt + time[length(time)-1]
+set simplot = $curplot
+let sim_time_ns = simt*1e9
+print sim_time_ns
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt v(srcp) v(srcn) v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.xgm.gn1) v(xdut.xgm.gn2) v(xdut.xgm.gn3) v(xdut.xgm.gn4) v(xdut.xgm.gp1) v(xdut.xgm.gp2) v(xdut.xgm.gp3) v(xdut.xgm.gp4) i(vdd)

@@ -161,7 +161,14 @@ let duty_b = 100*mean(v(LOB) gt middle_b)
 let power_mw = -1000*mean(v(VDD)*vdd#branch)
 echo "lo_swing_v = $&swing"
 echo "LOA, LOB duty cycle (%) $&duty_a $&duty_b"
+let duty_error_pct = abs(duty_a - 50)
+if abs(duty_b - 50) gt duty_error_pct
+  let duty_error_pct = abs(duty_b - 50)
+end
+echo "duty_error_pct = $&duty_error_pct"
 echo "buffer power (mW) $&power_mw"
+let sim_time_ns = time[length(time)-1]*1e9
+echo "sim_time_ns = $&sim_time_ns"
 .endc
 
 .end

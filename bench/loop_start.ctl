@@ -7,6 +7,8 @@
 * would charge the couplings of opposite sections apart, so the RF waits for
 * the last pass.
 tran 20p 600n 0 20p
+let simt = time[length(time)-1]
+set simplot = $curplot
 meas tran mean1 avg v(xdut.c1) from=500n to=600n
 meas tran mean2 avg v(xdut.c2) from=500n to=600n
 meas tran mean3 avg v(xdut.c3) from=500n to=600n

@@ -103,6 +103,8 @@ set num_threads=1
 * Second pass, RF idle: OUTP and OUTN means once the pair gates start at
 * their steady charge. OUTP and OUTN relax in nanoseconds from their .ic.
 tran 20p 100n 0 20p
+let simt = {$simplot}.simt + time[length(time)-1]
+set simplot = $curplot
 meas tran mean5 avg v(xdut.outp) from=50n to=100n
 meas tran mean6 avg v(xdut.outn) from=50n to=100n
 alterparam ic5=$&mean5
@@ -131,6 +133,8 @@ alter vhp2 dc = v(xdut.xgm.gp2)
 alter vhp3 dc = v(xdut.xgm.gp3)
 alter vhp4 dc = v(xdut.xgm.gp4)
 tran 20p 700n 0 20p
+let simt = {$simplot}.simt + time[length(time)-1]
+set simplot = $curplot
 set wr_singlescale
 set wr_vecnames
 wrdata tone.txt v(srcp) v(srcn) v(rfp) v(rfn) v(ifp) v(ifn)
@@ -261,7 +265,8 @@ end
 
 let hold_miss_mv = worst_hold*1000
 let triode_instants = triode
-print hold_miss_mv triode_instants
+let sim_time_ns = {$simplot}.simt*1e9
+print hold_miss_mv triode_instants sim_time_ns
 .endc
 
 .end

@@ -44,6 +44,8 @@ set num_threads=1
 * Second pass, RF idle: OUTP and OUTN means once the pair gates start at
 * their steady charge. OUTP and OUTN relax in nanoseconds from their .ic.
 tran 20p 100n 0 20p
+let simt = {$simplot}.simt + time[length(time)-1]
+set simplot = $curplot
 meas tran mean5 avg v(xdut.outp) from=50n to=100n
 meas tran mean6 avg v(xdut.outn) from=50n to=100n
 alterparam ic5=$&mean5
@@ -52,10 +54,13 @@ reset
 
 * third pass, averaged over 58 whole LO periods
 tran 20p 100n 0 20p
+let simt = {$simplot}.simt + time[length(time)-1]
+set simplot = $curplot
+let sim_time_ns = simt*1e9
 let ifd = v(ifp) - v(ifn)
 meas tran offset avg ifd from=60n to=100n
 let offset_mv = offset*1000
-print offset_mv
+print offset_mv sim_time_ns
 .endc
 
 .end
