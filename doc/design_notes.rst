@@ -312,3 +312,180 @@ the back end at 7.4 dB until the VGP replica was raised by 10 %. The second LO h
 of the pair currents swung OUTP by 188 mV at 2.9 GHz, which the 1 pF capacitors cut to
 25 mV. The trial was not merged before the load loop, and the resistor carries only about
 56 % of the load conductance at ff 85 C and 1.44 V, short of the two thirds planned.
+
+5.8 Back end on the loop-held core
+----------------------------------
+
+The back end of note 5.7 was merged onto the loop-held core unchanged. Its pairs,
+replicas and load resistor did not need new sizes: with the section nodes held by the
+loop the back end reads 9.0 dB to 13.3 dB over the four corners and both supply ends.
+The figures below come from `signoff sim` of conversion_gain on the schematic, one run
+per corner, each with both supply ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Core
+     - Back end
+     - Total
+     - Lowest section node
+     - LO ripple at the pairs
+     - Power
+   * - tt, 1.35 V
+     - 6.37 dB
+     - 11.69 dB
+     - 18.06 dB
+     - 0.261 V
+     - 415 mV
+     - 9.41 mW
+   * - tt, 1.26 V
+     - 6.16 dB
+     - 11.26 dB
+     - 17.42 dB
+     - 0.247 V
+     - 382 mV
+     - 7.68 mW
+   * - ss -20 C, 1.26 V
+     - 6.20 dB
+     - 11.70 dB
+     - 17.90 dB
+     - 0.413 V
+     - 297 mV
+     - 6.37 mW
+   * - ss -20 C, 1.44 V
+     - 6.73 dB
+     - 13.34 dB
+     - 20.07 dB
+     - 0.390 V
+     - 373 mV
+     - 9.90 mW
+   * - ss 85 C, 1.26 V
+     - 5.63 dB
+     - 10.89 dB
+     - 16.52 dB
+     - 0.173 V
+     - 413 mV
+     - 7.79 mW
+   * - ss 85 C, 1.44 V
+     - 6.09 dB
+     - 11.61 dB
+     - 17.70 dB
+     - 0.186 V
+     - 488 mV
+     - 11.30 mW
+   * - ff 85 C, 1.26 V
+     - 4.64 dB
+     - 9.01 dB
+     - 13.65 dB
+     - 0.170 V
+     - 435 mV
+     - 8.81 mW
+   * - ff 85 C, 1.44 V
+     - 5.11 dB
+     - 9.74 dB
+     - 14.85 dB
+     - 0.226 V
+     - 491 mV
+     - 12.95 mW
+
+The noise estimate (noise bench, schematic, at each corner's own supply) fell from
+12.15 dB to 9.98 dB at tt and from 18.80 dB to 11.68 dB at ff 85 C, and reads 10.53 dB at
+ss -20 C and 13.29 dB at ss 85 C, so the noise row is met at every corner on the
+schematic. Three stage targets are still missed: the core at ff 85 C and 1.26 V
+(4.64 dB against 5 dB), the lowest section node at ss 85 C and ff 85 C, and the total
+gain's spread (13.65 dB to 20.07 dB, 6.4 dB against 4 dB).
+
+5.9 SETTLE with the load loop
+-----------------------------
+
+SETTLE is now held by three busy inputs: a capacitor slope detector on VDD (2 pF), the
+start-up, and a window comparator of about +-27 mV on SECM - SREF. A hold of about 1 us
+at 55 nA into 0.1 pF follows the last of them. The window is wider than the plan's 5 mV
+because the loop's own DC error with the LO running reaches 6.4 mV at ss -20 C. With EN
+rising and the LO running, ready_us reads 1.41 us at tt (enable bench, schematic,
+against 4.41 us before the rework), so the ready row is met again.
+
+Two costs remain. After a 1 us supply ramp at ss -20 C the load loop swings SECM to about
+0 V and the PMOS pair gates are still 8.5 % off 2 us after the ramp (error_1us_pct,
+bias_startup bench on main; 3.5 % on the rework's own branch before the back end went in).
+The 10 us ramp of the row reads 0.31 % there. At ss -20 C the slope detector's trip node
+recovers only about 147 us after each ramp (a scratch copy of the bias_startup deck with
+its start-up file, writing the SETTLE inputs), so SETTLE stays high that long on power-up
+at the cold corner. This keeps the coupled gates at their bias and costs no figure, but it
+is longer than the planned hold.
+
+6. Crossings and mismatch
+=========================
+
+6.1 Corner crossings
+--------------------
+
+Each block's shortest bench ran once at three crossings outside the signed-off corners,
+from bench/crossings.toml by `make crossings` (schematic, main after the back end and
+SETTLE merges). The conversion_gain bench covers mixer_core, transconductor and if_buffer,
+bias_startup and enable cover bias, and lo_loop covers lo_buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - lo_loop margin
+     - load_loop margin and error
+     - Bias error, 10 us ramp (1 us ramp)
+     - Ready, EN low current
+     - Gain at 1.26 V and 1.44 V
+   * - ss -20 C, 1.26 V, low R and C
+     - 81.2 deg
+     - 84.6 deg, -17.5 mV
+     - 0.31 % (1.84 %)
+     - 1.81 us, 0.00008 uA
+     - 16.79 dB, 18.40 dB
+   * - ff 85 C, 1.26 V, high R and C
+     - 96.8 deg
+     - 79.6 deg, +29.9 mV
+     - 0.58 % (0.58 %)
+     - 1.31 us, 0.075 uA
+     - 1.36 dB (missed), 16.28 dB
+   * - ss 85 C, 1.44 V, high R and C
+     - 91.0 deg
+     - 79.9 deg, +6.7 mV
+     - 0.48 % (0.48 %)
+     - 1.61 us, 0.0066 uA
+     - 16.52 dB, 17.70 dB
+
+Every bench ran to its end. One row is missed: at ff 85 C and 1.26 V with high resistors
+and capacitors the gain reads 1.36 dB, with the core at 5.43 dB and the back end at
+-4.07 dB. The pair gates swing from 0.09 V to 1.10 V (NMOS) and from 0.22 V to 1.21 V
+(PMOS) around means of 0.716 V and 0.839 V, against 0.741 V and 0.794 V at ff_hot with
+low resistors. The high resistors lower the reference current and with it the pair
+currents, so the pairs sit closer to cut-off while the LO ripple at their gates
+(474 mV) is unchanged, and both devices spend most of the LO cycle off or in triode. The
+same back-end collapse appears under mismatch (note 6.2).
+
+The load loop's DC error reaches +29.9 mV at this crossing, beyond the +-27 mV window of
+the SETTLE comparator, although the enable bench there still reads ready after 1.31 us.
+
+6.2 Gain over mismatch
+----------------------
+
+conversion_gain with ten fixed-seed mismatch samples at tt (stretch row gain_mismatch,
+schematic) gave 17.3, 17.7, 17.9, 18.1, 17.9, 18.4, 17.7, 4.2, 17.6 and 0.07 dB. In
+samples 8 and 10 the core is normal (7.1 dB and 5.3 dB) and the back end collapses to
+-3 dB and -5 dB. In sample 10 the NMOS pair gates sit 30 mV to 38 mV above nominal, the
+PMOS pair gates 6 mV to 12 mV below, and the supply current rises from 6.97 mA to
+8.65 mA, so the VGN and VGP replicas (1.25/0.25 and 4.5/0.35, about 10 mV and 9 mV sigma
+of threshold) move every NMOS pair against every PMOS pair, and the small diode loads
+cannot hold OUTP and OUTN while the ripple drives the pairs. The same two samples fail at
+ss 85 C (1.58 dB and 4.40 dB). The section means spread from 0.872 V to 0.988 V over the
+samples at tt (nominal 0.943 V), mostly in common, because the load-loop reference and
+amplifier offsets move D.
+
+6.3 Ramp of 1 ms
+----------------
+
+`make ramp_1ms` at tt (schematic, main after the merges) gave a bias error of 0.51 % 2 us
+after the ramp, with SETTLE falling 68 us after the ramp ended. The same run read
+0.51 % for the 1 us, 10 us and 100 us ramps, and SETTLE fell about 96 us after each
+of them, because the slope detector's trip node recovers slowly at tt as well as at
+ss -20 C (note 5.9).
