@@ -1,0 +1,141 @@
+* ---------------------------------------------------------------------------
+* steady_state.ctl   Secant search of the coupled-gate steady state
+* ---------------------------------------------------------------------------
+
+* Runs after loop_start.ctl, with the holds of steady_state_holds.sp closed
+* at the bias points. Each held node is moved until the static current of
+* its pseudo-resistor and settle switch (channel and junctions, as the
+* models give them) averages to zero over whole LO periods. Charge currents
+* are left out on purpose: the section nodes and the load loop still settle
+* at several mV/us, and the coupling capacitors carry that drift as nA,
+* where the bias network carries fA. Device names are the schematic's.
+
+* held nodes and their networks
+set held_tag    = ( sn1 sn2 sn3 sn4 sp1 sp2 sp3 sp4 gfp gfn )
+set held_node   = ( xdut.xgm.sn1 xdut.xgm.sn2 xdut.xgm.sn3 xdut.xgm.sn4 xdut.xgm.sp1 xdut.xgm.sp2 xdut.xgm.sp3 xdut.xgm.sp4 xdut.xif.gfp xdut.xif.gfn )
+set held_gate   = ( xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4 xdut.xif.gfp xdut.xif.gfn )
+set held_inner  = ( xdut.xgm.xn1 xdut.xgm.xn2 xdut.xgm.xn3 xdut.xgm.xn4 xdut.xgm.xp1 xdut.xgm.xp2 xdut.xgm.xp3 xdut.xgm.xp4 xdut.xif.xfp xdut.xif.xfn )
+set held_bias   = ( xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vbg xdut.vbg )
+set held_pseudo = ( xdut.xgm.xm9 xdut.xgm.xm13 xdut.xgm.xm17 xdut.xgm.xm21 xdut.xgm.xm11 xdut.xgm.xm15 xdut.xgm.xm19 xdut.xgm.xm23 xdut.xif.xm1 xdut.xif.xm3 )
+set held_switch = ( xdut.xgm.xm25 xdut.xgm.xm27 xdut.xgm.xm29 xdut.xgm.xm31 xdut.xgm.xm26 xdut.xgm.xm28 xdut.xgm.xm30 xdut.xgm.xm32 xdut.xif.xm5 xdut.xif.xm6 )
+set held_count = 10
+
+* step limits, in LO periods and volts, and the first-step conductance
+* (two junction gmins)
+set search_settle = 40
+set search_step = 24
+set search_window = 16
+set first_conductance = 2e-12
+set max_step = 50e-3
+set done_step = 10e-6
+
+* only the vectors the search reads
+let j = 1
+while j le $held_count
+  set pseudo = $held_pseudo[$&j]
+  set switch = $held_switch[$&j]
+  save v($held_node[$&j]) v($held_gate[$&j]) v($held_inner[$&j])
+  save @m.{$pseudo}.msky130_fd_pr__pfet_01v8[id] @m.{$pseudo}.msky130_fd_pr__pfet_01v8[ibd]
+  save @m.{$switch}.msky130_fd_pr__pfet_01v8_lvt[id] @m.{$switch}.msky130_fd_pr__pfet_01v8_lvt[ibd]
+  let j = j + 1
+end
+save v(xdut.vgn) v(xdut.vgp) v(xdut.vbg)
+
+* search transient, stopped at the end of every step
+let period = 1/1.45g
+let search_end = ($search_settle + $search_count*$search_step)*period
+let wend = $search_settle*period
+stop when time > $&wend
+tran 20p $&search_end 0 20p
+
+* a new plot, so the vectors are made again in it
+let period = 1/1.45g
+let x = 0*vector($held_count)
+let f = 0*vector($held_count)
+let xp = x
+let fp = f
+let reference = x
+let gate = x
+let held = x
+let j = 1
+while j le $held_count
+  set tag = $held_tag[$&j]
+  let held[j-1] = @vhold_{$tag}[dc]
+  let j = j + 1
+end
+
+let iteration = 0
+let searching = 1
+while searching
+  let wend = ($search_settle + iteration*$search_step)*period
+  let wstart = wend - $search_window*period
+
+  * mean node voltage and static network current over whole LO periods
+  let j = 1
+  while j le $held_count
+    set node = $held_node[$&j]
+    set pseudo = $held_pseudo[$&j]
+    set switch = $held_switch[$&j]
+    let across = v($node) - v($held_inner[$&j])
+    let inet = -@m.{$pseudo}.msky130_fd_pr__pfet_01v8[ibd] + abs(@m.{$pseudo}.msky130_fd_pr__pfet_01v8[id])*((across gt 0) - (across lt 0))
+    let across = v($node) - v($held_bias[$&j])
+    let inet = inet + @m.{$switch}.msky130_fd_pr__pfet_01v8_lvt[ibd] + abs(@m.{$switch}.msky130_fd_pr__pfet_01v8_lvt[id])*((across gt 0) - (across lt 0))
+    meas tran mean_node avg v($node) from=$&wstart to=$&wend
+    meas tran mean_current avg inet from=$&wstart to=$&wend
+    meas tran mean_bias avg v($held_bias[$&j]) from=$&wstart to=$&wend
+    meas tran mean_gate avg v($held_gate[$&j]) from=$&wstart to=$&wend
+    let x[j-1] = mean_node
+    let f[j-1] = mean_current
+    let reference[j-1] = mean_bias
+    let gate[j-1] = mean_gate
+    let j = j + 1
+  end
+  let shown_fa = f*1e15
+  let shown_mv = (x - reference)*1000
+  echo "search $&iteration current_fa $&shown_fa"
+  echo "search $&iteration shift_mv $&shown_mv"
+
+  * secant step, with the first-step conductance where there is no secant
+  let dx = x - xp
+  let df = f - fp
+  let use = (iteration gt 0)*(abs(dx) gt 1e-9)
+  let secant = df/(dx + (1 - use))
+  let g = use*secant + (1 - use)*$first_conductance
+  let g = (g gt 0.1*$first_conductance)*g + (g le 0.1*$first_conductance)*0.1*$first_conductance
+  let dv = -f/g
+  let dv = (dv gt $max_step)*$max_step + (dv lt -$max_step)*(-$max_step) + (abs(dv) le $max_step)*dv
+  let searching = (iteration lt $search_count)*(vecmax(abs(dv)) gt $done_step)
+  if searching
+    let xp = x
+    let fp = f
+    let held = held + dv
+    let j = 1
+    while j le $held_count
+      set tag = $held_tag[$&j]
+      let value = held[j-1]
+      alter vhold_{$tag} dc = $&value
+      let j = j + 1
+    end
+    let iteration = iteration + 1
+    let next = ($search_settle + iteration*$search_step)*period
+    delete all
+    stop when time > $&next
+    resume
+  end
+end
+
+* results, kept as variables for the decks that start from this state
+let gate_shift_mv = 1000*vecmax(abs(x - reference))
+let gate_lag_mv = 1000*vecmax(abs(gate - x))
+let residual_fa = 1e15*vecmax(abs(f))
+let iterations = iteration
+let sim_time_ns = 600 + wend*1e9
+set search_window_start = "$&wstart"
+set search_window_end = "$&wend"
+let j = 1
+while j le $held_count
+  set tag = $held_tag[$&j]
+  let value = x[j-1]
+  set searched_{$tag} = "$&value"
+  let j = j + 1
+end
