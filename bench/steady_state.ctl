@@ -10,33 +10,41 @@
 * at several mV/us, and the coupling capacitors carry that drift as nA,
 * where the bias network carries fA. Device names are the schematic's.
 
-* held nodes and their networks
-set held_tag    = ( sn1 sn2 sn3 sn4 sp1 sp2 sp3 sp4 gfp gfn )
-set held_node   = ( xdut.xgm.sn1 xdut.xgm.sn2 xdut.xgm.sn3 xdut.xgm.sn4 xdut.xgm.sp1 xdut.xgm.sp2 xdut.xgm.sp3 xdut.xgm.sp4 xdut.xif.gfp xdut.xif.gfn )
-set held_gate   = ( xdut.xgm.gn1 xdut.xgm.gn2 xdut.xgm.gn3 xdut.xgm.gn4 xdut.xgm.gp1 xdut.xgm.gp2 xdut.xgm.gp3 xdut.xgm.gp4 xdut.xif.gfp xdut.xif.gfn )
-set held_inner  = ( xdut.xgm.xn1 xdut.xgm.xn2 xdut.xgm.xn3 xdut.xgm.xn4 xdut.xgm.xp1 xdut.xgm.xp2 xdut.xgm.xp3 xdut.xgm.xp4 xdut.xif.xfp xdut.xif.xfn )
-set held_bias   = ( xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vbg xdut.vbg )
-set held_pseudo = ( xdut.xgm.xm9 xdut.xgm.xm13 xdut.xgm.xm17 xdut.xgm.xm21 xdut.xgm.xm11 xdut.xgm.xm15 xdut.xgm.xm19 xdut.xgm.xm23 xdut.xif.xm1 xdut.xif.xm3 )
-set held_switch = ( xdut.xgm.xm25 xdut.xgm.xm27 xdut.xgm.xm29 xdut.xgm.xm31 xdut.xgm.xm26 xdut.xgm.xm28 xdut.xgm.xm30 xdut.xgm.xm32 xdut.xif.xm5 xdut.xif.xm6 )
-set held_count = 10
+* held nodes, gate side or not, and the two legs of the bias network at
+* each: the far node, the device, its model and its drain junction sign
+set held_tag    = ( sn1 xn1 sn2 xn2 sn3 xn3 sn4 xn4 sp1 xp1 sp2 xp2 sp3 xp3 sp4 xp4 gfp xfp gfn xfn )
+set held_node   = ( xdut.xgm.sn1 xdut.xgm.xn1 xdut.xgm.sn2 xdut.xgm.xn2 xdut.xgm.sn3 xdut.xgm.xn3 xdut.xgm.sn4 xdut.xgm.xn4 xdut.xgm.sp1 xdut.xgm.xp1 xdut.xgm.sp2 xdut.xgm.xp2 xdut.xgm.sp3 xdut.xgm.xp3 xdut.xgm.sp4 xdut.xgm.xp4 xdut.xif.gfp xdut.xif.xfp xdut.xif.gfn xdut.xif.xfn )
+set held_gate   = ( xdut.xgm.gn1 xdut.xgm.xn1 xdut.xgm.gn2 xdut.xgm.xn2 xdut.xgm.gn3 xdut.xgm.xn3 xdut.xgm.gn4 xdut.xgm.xn4 xdut.xgm.gp1 xdut.xgm.xp1 xdut.xgm.gp2 xdut.xgm.xp2 xdut.xgm.gp3 xdut.xgm.xp3 xdut.xgm.gp4 xdut.xgm.xp4 xdut.xif.gfp xdut.xif.xfp xdut.xif.gfn xdut.xif.xfn )
+set held_bias   = ( xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vbg xdut.vbg xdut.vbg xdut.vbg )
+set leg_a_far   = ( xdut.xgm.xn1 xdut.xgm.sn1 xdut.xgm.xn2 xdut.xgm.sn2 xdut.xgm.xn3 xdut.xgm.sn3 xdut.xgm.xn4 xdut.xgm.sn4 xdut.xgm.xp1 xdut.xgm.sp1 xdut.xgm.xp2 xdut.xgm.sp2 xdut.xgm.xp3 xdut.xgm.sp3 xdut.xgm.xp4 xdut.xgm.sp4 xdut.xif.xfp xdut.xif.gfp xdut.xif.xfn xdut.xif.gfn )
+set leg_a_dev   = ( xdut.xgm.xm9 xdut.xgm.xm9 xdut.xgm.xm13 xdut.xgm.xm13 xdut.xgm.xm17 xdut.xgm.xm17 xdut.xgm.xm21 xdut.xgm.xm21 xdut.xgm.xm11 xdut.xgm.xm11 xdut.xgm.xm15 xdut.xgm.xm15 xdut.xgm.xm19 xdut.xgm.xm19 xdut.xgm.xm23 xdut.xgm.xm23 xdut.xif.xm1 xdut.xif.xm1 xdut.xif.xm3 xdut.xif.xm3 )
+set leg_a_model = ( msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 )
+set leg_a_sign  = ( -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 )
+set leg_b_far   = ( xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vbg xdut.vbg xdut.vbg xdut.vbg )
+set leg_b_dev   = ( xdut.xgm.xm25 xdut.xgm.xm10 xdut.xgm.xm27 xdut.xgm.xm14 xdut.xgm.xm29 xdut.xgm.xm18 xdut.xgm.xm31 xdut.xgm.xm22 xdut.xgm.xm26 xdut.xgm.xm12 xdut.xgm.xm28 xdut.xgm.xm16 xdut.xgm.xm30 xdut.xgm.xm20 xdut.xgm.xm32 xdut.xgm.xm24 xdut.xif.xm5 xdut.xif.xm2 xdut.xif.xm6 xdut.xif.xm4 )
+set leg_b_model = ( msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 )
+set leg_b_sign  = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
+set held_side   = ( 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 )
+set held_count = 20
 
-* step limits, in LO periods and volts, and the first-step conductance
-* (two junction gmins)
+* step limits, in LO periods and volts, and the first-step conductance,
+* a little above the two junction gmins at each node
 set search_settle = 40
-set search_step = 24
-set search_window = 16
-set first_conductance = 2e-12
+set search_step = 30
+set search_window = 20
+set first_conductance = 3e-12
 set max_step = 50e-3
 set done_step = 10e-6
 
 * only the vectors the search reads
 let j = 1
 while j le $held_count
-  set pseudo = $held_pseudo[$&j]
-  set switch = $held_switch[$&j]
-  save v($held_node[$&j]) v($held_gate[$&j]) v($held_inner[$&j])
-  save @m.{$pseudo}.msky130_fd_pr__pfet_01v8[id] @m.{$pseudo}.msky130_fd_pr__pfet_01v8[ibd]
-  save @m.{$switch}.msky130_fd_pr__pfet_01v8_lvt[id] @m.{$switch}.msky130_fd_pr__pfet_01v8_lvt[ibd]
+  set dev_a = $leg_a_dev[$&j]
+  set model_a = $leg_a_model[$&j]
+  set dev_b = $leg_b_dev[$&j]
+  set model_b = $leg_b_model[$&j]
+  save v($held_node[$&j]) v($held_gate[$&j])
+  save @m.{$dev_a}.{$model_a}[id] @m.{$dev_a}.{$model_a}[ibd] @m.{$dev_b}.{$model_b}[id] @m.{$dev_b}.{$model_b}[ibd]
   let j = j + 1
 end
 save v(xdut.vgn) v(xdut.vgp) v(xdut.vbg)
@@ -57,9 +65,11 @@ let fp = f
 let reference = x
 let gate = x
 let held = x
+let side = x
 let j = 1
 while j le $held_count
   set tag = $held_tag[$&j]
+  let side[j-1] = $held_side[$&j]
   let held[j-1] = @vhold_{$tag}[dc]
   let j = j + 1
 end
@@ -74,12 +84,14 @@ while searching
   let j = 1
   while j le $held_count
     set node = $held_node[$&j]
-    set pseudo = $held_pseudo[$&j]
-    set switch = $held_switch[$&j]
-    let across = v($node) - v($held_inner[$&j])
-    let inet = -@m.{$pseudo}.msky130_fd_pr__pfet_01v8[ibd] + abs(@m.{$pseudo}.msky130_fd_pr__pfet_01v8[id])*((across gt 0) - (across lt 0))
-    let across = v($node) - v($held_bias[$&j])
-    let inet = inet + @m.{$switch}.msky130_fd_pr__pfet_01v8_lvt[ibd] + abs(@m.{$switch}.msky130_fd_pr__pfet_01v8_lvt[id])*((across gt 0) - (across lt 0))
+    set dev_a = $leg_a_dev[$&j]
+    set model_a = $leg_a_model[$&j]
+    set dev_b = $leg_b_dev[$&j]
+    set model_b = $leg_b_model[$&j]
+    let across = v($node) - v($leg_a_far[$&j])
+    let inet = $leg_a_sign[$&j]*@m.{$dev_a}.{$model_a}[ibd] + abs(@m.{$dev_a}.{$model_a}[id])*((across gt 0) - (across lt 0))
+    let across = v($node) - v($leg_b_far[$&j])
+    let inet = inet + $leg_b_sign[$&j]*@m.{$dev_b}.{$model_b}[ibd] + abs(@m.{$dev_b}.{$model_b}[id])*((across gt 0) - (across lt 0))
     meas tran mean_node avg v($node) from=$&wstart to=$&wend
     meas tran mean_current avg inet from=$&wstart to=$&wend
     meas tran mean_bias avg v($held_bias[$&j]) from=$&wstart to=$&wend
@@ -95,13 +107,15 @@ while searching
   echo "search $&iteration current_fa $&shown_fa"
   echo "search $&iteration shift_mv $&shown_mv"
 
-  * secant step, with the first-step conductance where there is no secant
+  * secant step, kept between the first-step conductance and a hundred
+  * times it: a flat or noisy secant must not throw a node across the range
   let dx = x - xp
   let df = f - fp
-  let use = (iteration gt 0)*(abs(dx) gt 1e-9)
+  let use = (iteration gt 0)*(abs(dx) gt 20e-6)
   let secant = df/(dx + (1 - use))
   let g = use*secant + (1 - use)*$first_conductance
-  let g = (g gt 0.1*$first_conductance)*g + (g le 0.1*$first_conductance)*0.1*$first_conductance
+  let g = (g gt $first_conductance)*g + (g le $first_conductance)*$first_conductance
+  let g = (g lt 100*$first_conductance)*g + (g ge 100*$first_conductance)*100*$first_conductance
   let dv = -f/g
   let dv = (dv gt $max_step)*$max_step + (dv lt -$max_step)*(-$max_step) + (abs(dv) le $max_step)*dv
   let searching = (iteration lt $search_count)*(vecmax(abs(dv)) gt $done_step)
@@ -125,7 +139,7 @@ while searching
 end
 
 * results, kept as variables for the decks that start from this state
-let gate_shift_mv = 1000*vecmax(abs(x - reference))
+let gate_shift_mv = 1000*vecmax(side*abs(x - reference))
 let gate_lag_mv = 1000*vecmax(abs(gate - x))
 let residual_fa = 1e15*vecmax(abs(f))
 let iterations = iteration

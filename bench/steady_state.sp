@@ -37,20 +37,20 @@ cln  ifn 0 1p
 
 .control
 set num_threads=1
-set search_count = 4
+set search_count = 6
 
 * bias points, LO idle
 op
 let bias_n = v(xdut.vgn)
 let bias_p = v(xdut.vgp)
 let bias_f = v(xdut.vbg)
-foreach tag sn1 sn2 sn3 sn4
+foreach tag sn1 sn2 sn3 sn4 xn1 xn2 xn3 xn4
   alterparam held_$tag = $&bias_n
 end
-foreach tag sp1 sp2 sp3 sp4
+foreach tag sp1 sp2 sp3 sp4 xp1 xp2 xp3 xp4
   alterparam held_$tag = $&bias_p
 end
-foreach tag gfp gfn
+foreach tag gfp gfn xfp xfn
   alterparam held_$tag = $&bias_f
 end
 reset
