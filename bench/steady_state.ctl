@@ -27,13 +27,14 @@ set leg_b_sign  = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
 set held_side   = ( 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 )
 set held_count = 20
 
-* step limits, in LO periods and volts, and the first-step conductance,
-* a little above the two junction gmins at each node
+* step limits, in LO periods and volts, and the lowest leg conductance,
+* one junction gmin
 set search_settle = 40
-set search_step = 30
+set search_step = 40
 set search_window = 20
-set first_conductance = 3e-12
-set max_step = 50e-3
+set floor_conductance = 1e-12
+set probe_step = 1e-3
+set max_step = 10e-3
 set done_step = 10e-6
 
 * only the vectors the search reads
@@ -59,9 +60,19 @@ tran 20p $&search_end 0 20p
 * a new plot, so the vectors are made again in it
 let period = 1/1.45g
 let x = 0*vector($held_count)
-let f = 0*vector($held_count)
-let xp = x
-let fp = f
+let f = x
+let leg_a = x
+let leg_b = x
+let across_a = x
+let across_b = x
+let leg_a_last = x
+let leg_b_last = x
+let across_a_last = x
+let across_b_last = x
+let conductance_a = x + $floor_conductance
+let conductance_b = x + $floor_conductance
+let dv = x
+let f_last = x
 let reference = x
 let gate = x
 let held = x
@@ -89,39 +100,73 @@ while searching
     set dev_b = $leg_b_dev[$&j]
     set model_b = $leg_b_model[$&j]
     let across = v($node) - v($leg_a_far[$&j])
-    let inet = $leg_a_sign[$&j]*@m.{$dev_a}.{$model_a}[ibd] + abs(@m.{$dev_a}.{$model_a}[id])*((across gt 0) - (across lt 0))
+    let current = $leg_a_sign[$&j]*@m.{$dev_a}.{$model_a}[ibd] + abs(@m.{$dev_a}.{$model_a}[id])*((across gt 0) - (across lt 0))
+    meas tran mean_current avg current from=$&wstart to=$&wend
+    meas tran mean_across avg across from=$&wstart to=$&wend
+    let leg_a[j-1] = mean_current
+    let across_a[j-1] = mean_across
     let across = v($node) - v($leg_b_far[$&j])
-    let inet = inet + $leg_b_sign[$&j]*@m.{$dev_b}.{$model_b}[ibd] + abs(@m.{$dev_b}.{$model_b}[id])*((across gt 0) - (across lt 0))
+    let current = $leg_b_sign[$&j]*@m.{$dev_b}.{$model_b}[ibd] + abs(@m.{$dev_b}.{$model_b}[id])*((across gt 0) - (across lt 0))
+    meas tran mean_current avg current from=$&wstart to=$&wend
+    meas tran mean_across avg across from=$&wstart to=$&wend
+    let leg_b[j-1] = mean_current
+    let across_b[j-1] = mean_across
     meas tran mean_node avg v($node) from=$&wstart to=$&wend
-    meas tran mean_current avg inet from=$&wstart to=$&wend
     meas tran mean_bias avg v($held_bias[$&j]) from=$&wstart to=$&wend
     meas tran mean_gate avg v($held_gate[$&j]) from=$&wstart to=$&wend
     let x[j-1] = mean_node
-    let f[j-1] = mean_current
     let reference[j-1] = mean_bias
     let gate[j-1] = mean_gate
     let j = j + 1
   end
+  let f = leg_a + leg_b
   let shown_fa = f*1e15
   let shown_mv = (x - reference)*1000
   echo "search $&iteration current_fa $&shown_fa"
   echo "search $&iteration shift_mv $&shown_mv"
+  let shown_fa = leg_b*1e15
+  echo "search $&iteration leg_b_fa $&shown_fa"
 
-  * secant step, kept between the first-step conductance and a hundred
-  * times it: a flat or noisy secant must not throw a node across the range
-  let dx = x - xp
-  let df = f - fp
-  let use = (iteration gt 0)*(abs(dx) gt 20e-6)
-  let secant = df/(dx + (1 - use))
-  let g = use*secant + (1 - use)*$first_conductance
-  let g = (g gt $first_conductance)*g + (g le $first_conductance)*$first_conductance
-  let g = (g lt 100*$first_conductance)*g + (g ge 100*$first_conductance)*100*$first_conductance
-  let dv = -f/g
-  let dv = (dv gt $max_step)*$max_step + (dv lt -$max_step)*(-$max_step) + (abs(dv) le $max_step)*dv
+  * Newton step on each network, the gate-side node and the inner node
+  * together, because the inner device couples them more tightly than
+  * either is tied to the bias at the hot corners. Each leg's conductance is
+  * its own secant, no lower than the junction gmin, and is kept from the
+  * last step when the leg moved too little to give one. The first step is a
+  * probe of at most probe_step, every step stays within max_step, and a
+  * node whose current changed sign takes half a step.
+  let change_a = across_a - across_a_last
+  let change_b = across_b - across_b_last
+  let use_a = (iteration gt 0)*(abs(change_a) gt 20e-6)
+  let use_b = (iteration gt 0)*(abs(change_b) gt 20e-6)
+  let conductance_a = use_a*(leg_a - leg_a_last)/(change_a + (1 - use_a)) + (1 - use_a)*conductance_a
+  let conductance_b = use_b*(leg_b - leg_b_last)/(change_b + (1 - use_b)) + (1 - use_b)*conductance_b
+  let conductance_a = (conductance_a gt $floor_conductance)*conductance_a + (conductance_a le $floor_conductance)*$floor_conductance
+  let conductance_b = (conductance_b gt $floor_conductance)*conductance_b + (conductance_b le $floor_conductance)*$floor_conductance
+  let k = 0
+  while k lt $held_count
+    let outer = k
+    let inner = k + 1
+    let shared = 0.5*(conductance_a[outer] + conductance_a[inner])
+    let to_bias_outer = conductance_b[outer]
+    let to_bias_inner = conductance_b[inner]
+    let det = shared*(to_bias_outer + to_bias_inner) + to_bias_outer*to_bias_inner
+    let f_outer = f[outer]
+    let f_inner = f[inner]
+    let dv[outer] = -((shared + to_bias_inner)*f_outer + shared*f_inner)/det
+    let dv[inner] = -(shared*f_outer + (shared + to_bias_outer)*f_inner)/det
+    let k = k + 2
+  end
+  let overshoot = (iteration gt 0)*((f*f_last) lt 0)
+  let dv = dv*(1 - 0.5*overshoot)
+  let limit = (iteration eq 0)*$probe_step + (iteration gt 0)*$max_step
+  let dv = (dv gt limit)*limit + (dv lt -limit)*(-limit) + (abs(dv) le limit)*dv
   let searching = (iteration lt $search_count)*(vecmax(abs(dv)) gt $done_step)
   if searching
-    let xp = x
-    let fp = f
+    let f_last = f
+    let leg_a_last = leg_a
+    let leg_b_last = leg_b
+    let across_a_last = across_a
+    let across_b_last = across_b
     let held = held + dv
     let j = 1
     while j le $held_count

@@ -37,7 +37,7 @@ cln  ifn 0 1p
 
 .control
 set num_threads=1
-set search_count = 6
+set search_count = 10
 
 * bias points, LO idle
 op
