@@ -252,6 +252,33 @@ C {sky130_fd_pr/res_high_po.sym} 2060 -60 0 0 {name=RFP4 W=0.35 L=213 model=res_
 C {lab_pin.sym} 2060 -90 0 0 {name=l221 lab=GP4}
 C {lab_pin.sym} 2060 -30 0 0 {name=l222 lab=SP4}
 C {lab_pin.sym} 2040 -60 0 0 {name=l223 lab=VSS}
+T {filter node capacitors} 1200 40 0 0 0.3 0.3 {}
+T {53 fF from each filter node to its bias, so the settle switch and the pseudo-resistors see
+about a tenth of the ripple the filter resistor alone leaves, which they rectify at 85 C} 1200 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 160 0 0 {name=C13 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1220 130 0 0 {name=l234 lab=SN1}
+C {lab_pin.sym} 1220 190 0 0 {name=l235 lab=VGN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 160 0 0 {name=C14 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1340 130 0 0 {name=l236 lab=SP1}
+C {lab_pin.sym} 1340 190 0 0 {name=l237 lab=VGP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 160 0 0 {name=C15 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1460 130 0 0 {name=l238 lab=SN2}
+C {lab_pin.sym} 1460 190 0 0 {name=l239 lab=VGN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 160 0 0 {name=C16 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1580 130 0 0 {name=l240 lab=SP2}
+C {lab_pin.sym} 1580 190 0 0 {name=l241 lab=VGP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 160 0 0 {name=C17 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 130 0 0 {name=l242 lab=SN3}
+C {lab_pin.sym} 1700 190 0 0 {name=l243 lab=VGN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 160 0 0 {name=C18 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1820 130 0 0 {name=l244 lab=SP3}
+C {lab_pin.sym} 1820 190 0 0 {name=l245 lab=VGP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 160 0 0 {name=C19 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1940 130 0 0 {name=l246 lab=SN4}
+C {lab_pin.sym} 1940 190 0 0 {name=l247 lab=VGN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 160 0 0 {name=C20 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2060 130 0 0 {name=l248 lab=SP4}
+C {lab_pin.sym} 2060 190 0 0 {name=l249 lab=VGP}
 T {settle inverter} -200 360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -140 420 0 0 {name=M33 L=0.15 W=0.42 nf=1 model=pfet_01v8}
 C {lab_pin.sym} -120 390 0 1 {name=l145 lab=VDD}
