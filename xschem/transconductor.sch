@@ -253,8 +253,9 @@ C {lab_pin.sym} 2060 -90 0 0 {name=l221 lab=GP4}
 C {lab_pin.sym} 2060 -30 0 0 {name=l222 lab=SP4}
 C {lab_pin.sym} 2040 -60 0 0 {name=l223 lab=VSS}
 T {filter node capacitors} 1200 40 0 0 0.3 0.3 {}
-T {53 fF from each filter node to its bias, so the settle switch and the pseudo-resistors see
-about a tenth of the ripple the filter resistor alone leaves, which they rectify at 85 C} 1200 60 0 0 0.2 0.2 {}
+T {20 fF from each filter node to its bias: the settle switch and the pseudo-resistors rectified the
+LO ripple that the filter resistor alone leaves there, and moved the PMOS gates by 28 mV at ff 85 C;
+53 fF cost 0.7 dB of gain, because the capacitor loads the gate at the IF} 1200 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1220 160 0 0 {name=C13 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 0 {name=l234 lab=SN1}
 C {lab_pin.sym} 1220 190 0 0 {name=l235 lab=VGN}
