@@ -189,12 +189,24 @@ let gate_lag_mv = 1000*vecmax(abs(gate - x))
 let residual_fa = 1e15*vecmax(abs(f))
 let iterations = iteration
 let sim_time_ns = 600 + wend*1e9
-set search_window_start = "$&wstart"
-set search_window_end = "$&wend"
+
+set steady_gate_shift_mv = "$&gate_shift_mv"
+set steady_gate_lag_mv = "$&gate_lag_mv"
+set steady_residual_fa = "$&residual_fa"
+set steady_iterations = "$&iterations"
+set steady_sim_time_ns = "$&sim_time_ns"
+
+* The measured passes start every gate at its searched value, with the
+* holds open. Each gate's mean equals its filter node's in steady state.
+set gate_tag = ( gn1 gn2 gn3 gn4 gp1 gp2 gp3 gp4 gfp gfn )
+set gate_index = ( 1 3 5 7 9 11 13 15 17 19 )
 let j = 1
-while j le $held_count
-  set tag = $held_tag[$&j]
-  let value = x[j-1]
-  set searched_{$tag} = "$&value"
+while j le 10
+  set tag = $gate_tag[$&j]
+  let value = x[$gate_index[$&j] - 1]
+  alterparam ic_{$tag} = $&value
+  set target_{$tag} = "$&value"
   let j = j + 1
 end
+alterparam hold_scale = 1e12
+reset

@@ -39,30 +39,15 @@ cln  ifn 0 1p
 set num_threads=1
 set search_count = 10
 
-* bias points, LO idle
-op
-let bias_n = v(xdut.vgn)
-let bias_p = v(xdut.vgp)
-let bias_f = v(xdut.vbg)
-foreach tag sn1 sn2 sn3 sn4 xn1 xn2 xn3 xn4
-  alterparam held_$tag = $&bias_n
-end
-foreach tag sp1 sp2 sp3 sp4 xp1 xp2 xp3 xp4
-  alterparam held_$tag = $&bias_p
-end
-foreach tag gfp gfn xfp xfn
-  alterparam held_$tag = $&bias_f
-end
-reset
-
+.include bench/steady_state_bias.ctl
 .include bench/loop_start.ctl
 .include bench/steady_state.ctl
 
-echo "gate_shift_mv = $&gate_shift_mv"
-echo "gate_lag_mv = $&gate_lag_mv"
-echo "residual_fa = $&residual_fa"
-echo "iterations = $&iterations"
-echo "sim_time_ns = $&sim_time_ns"
+echo "gate_shift_mv = $steady_gate_shift_mv"
+echo "gate_lag_mv = $steady_gate_lag_mv"
+echo "residual_fa = $steady_residual_fa"
+echo "iterations = $steady_iterations"
+echo "sim_time_ns = $steady_sim_time_ns"
 .endc
 
 .end
