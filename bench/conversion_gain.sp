@@ -52,6 +52,8 @@ set search_count = 10
 
 * Second pass, RF idle: pair gate starts that keep their searched means
 tran 20p 100n 0 20p
+let simt = time[length(time)-1] + $steady_sim_time_ns*1e-9
+set simplot = $curplot
 .include bench/gate_start.ctl
 reset
 
