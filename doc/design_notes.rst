@@ -489,3 +489,56 @@ after the ramp, with SETTLE falling 68 us after the ramp ended. The same run rea
 0.51 % for the 1 us, 10 us and 100 us ramps, and SETTLE fell about 96 us after each
 of them, because the slope detector's trip node recovers slowly at tt as well as at
 ss -20 C (note 5.9).
+
+7. Steady state of the coupled gates
+====================================
+
+7.1 The gate hold measured the section node
+-------------------------------------------
+
+The search of note 5.6 held each pair gate and read the held current. That current is the
+coupling capacitor's, 0.81 pF times the drift of the section node, which still moves by
+about 15 mV/us in the second pass: over 200 ns to 300 ns the PMOS gate hold carried
+8.19 nA against 8.50 nA for Cc dV/dt, and 6.46 nA against 6.90 nA with the gate held
+200 mV below its bias (scratch copies of the tt run deck, real IP, ideal holds). The bias
+network itself carries femtoamperes. The pending finding pair_gate_drift, about 1 mV/us
+after SETTLE, is the same section-node drift seen through Cc/(Cc + Cg), and not a drift of
+the bias network.
+
+7.2 Search on the filter nodes
+------------------------------
+
+bench/steady_state.sp holds, through damped inductors that are open at the LO, the filter
+node between each gate filter resistor and its pseudo-resistor, and the node between the
+pseudo-resistor's two halves. It reads each network's static current from the device
+models (channel and junction currents averaged over whole LO periods, so no charging
+current enters) and moves both nodes of a network by a Newton step built from each
+device's own secant, for at most 10 steps of 40 LO periods. A per-node secant seeded with
+2 pS to 3 pS diverged at 85 C, where the networks conduct far above the simulator's
+junction conductance floor, and holding the filter node alone let the follower's inner
+node stay where start-up had left it. A 1 mV first probe, a 10 mV step limit, half steps on
+a sign change and joint steps per network fixed both.
+
+7.3 Settle switches rectify at 85 C
+-----------------------------------
+
+The search found the pair gates at ff 85 C shifted by -12.8 mV (NMOS) and -27.7 mV (PMOS)
+from their bias. When the filter node rises above the bias it becomes the off settle
+switch's source and conducts exponentially more, and when it falls the current saturates,
+so the switch rectifies the 95 mV of ripple left at the filter node. A 20 fF MIM from each
+filter node to its own bias line cuts the shift to -0.47 mV and -1.22 mV; 53 fF cut it to
+0.2 mV but cost 0.7 dB, because through the filter resistor it loads the gate at the IF.
+From the searched state the 20 fF capacitors are worth +0.50 dB at ff 85 C and 1.44 V and
++1.02 dB at 1.26 V (signoff sim of the steady_state and conversion_gain benches,
+schematic). The largest remaining shift is a follower gate's, which has no filter
+resistor: 2.66 mV at tt, 0.16 mV at ss -20 C, 1.16 mV at ss 85 C and 2.23 mV at ff 85 C.
+
+7.4 Gain from the searched state
+--------------------------------
+
+conversion_gain now starts from the searched state: the search, then a 100 ns pass whose
+pair-gate means correct their starts for the shift that the ripple on the gates'
+nonlinear capacitance makes within nanoseconds, then the OUTP pass and the measured pass.
+It prints gate_shift_mv and gate_error_mv, the largest miss of a gate's mean in the
+measured window against its searched value. The search costs about 1.3 CPU minutes a
+supply point. noise and offset still start from the two-pass state.
