@@ -81,8 +81,8 @@ def build(params):
             ("MN" + tag + "D", "nfet_01v8", 0.42, 0.15, 1, out, "enb", "VSS", "VSS", "pull-down with EN low"),
         ]
 
-    group("VBN replica", nrep("BN", "VBN", p["wbn"], 1, 0.15, 1,
-                              "6.5 uA: RF device near 1 mA, 80 x the slice plus DIBL at VDS 0.9 V", "1 um slice of the RF device"))
+    group("VBN replica", nrep("BN", "VBN", p["wbn"], 1, 0.18, 1,
+                              "6.5 uA: RF device at 0.96 mA (tt), 80 x the slice plus DIBL", "1 um slice of the RF device"))
     group("VGN replica", nrep("GN", "VGN", p["wgn"], 1.25, 0.25, 1,
                               "20 uA, 1:4 of a pair NMOS", "quarter of a 5/0.25 pair NMOS"))
     group("VBF replica", nrep("BF", "VBF", p["wbf"], 2.5, 2, 1,
@@ -102,7 +102,7 @@ def build(params):
 
     # SREF sits D below VDD. The reference copy drops a PTAT voltage across
     # RSREF, and the tap takes a share of the NMOS diode's VGS, which falls
-    # with temperature. The sum holds D between 0.41 V and 0.46 V over the
+    # with temperature. The sum holds D between 0.36 V and 0.40 V over the
     # corners and supply ends with the LO running, where a PTAT drop alone
     # ran from 0.30 V (ss -20 C, 1.26 V) to 0.54 V (ff 85 C, 1.44 V).
     group("load loop reference", [
@@ -188,8 +188,8 @@ def build(params):
     passives = [
         # name, kind, W, L, top, bottom, reason
         ("RREF", "res_high_po", 0.35, p["lref"], "rsrc", "foot2", "72 kohm: 1.1 uA at tt"),
-        ("RSREF", "res_high_po", 0.35, p["lsref"], "VDD", "sref_top", "20 kohm: PTAT share of D"),
-        ("RSTAP1", "res_high_po", 0.35, p["ltap1"], "sref_top", "sref", "tap at 0.55 of the diode VGS"),
+        ("RSREF", "res_high_po", 0.35, p["lsref"], "VDD", "sref_top", "15 kohm: PTAT share of D"),
+        ("RSTAP1", "res_high_po", 0.35, p["ltap1"], "sref_top", "sref", "tap at half the diode VGS"),
         ("RSTAP2", "res_high_po", 0.35, p["ltap2"], "sref", "sref_foot", "300 kohm in all, 1.7 uA"),
         ("RBG", "res_high_po", 0.35, p["lbg"], "vgsrc", "VSS", "11 kohm: 0.4 V at 35 uA, like the IF pin"),
         ("CSLOPE", "cap_mim_m3_1", p["wcs"], p["wcs"], "VDD", "slope", "2 pF: trips at 0.35 mV/us at tt, 0.7 mV/us at ff 85 C"),
@@ -303,7 +303,7 @@ def symbol():
 
 
 DEFAULT = dict(wref=20, nfref=2, wline=8, wbn=8.5, wgn=31, wbf=36, wbg=58.8,
-               lsref=20, ltap1=165, ltap2=135, wdr=4, wli=1, lli=2, wgp=43, lref=72, lbg=10.5,
+               lsref=15, ltap1=150, ltap2=150, wdr=4, wli=1, lli=2, wgp=43, lref=72, lbg=10.5,
                wcs=32, ltrip=5, lhold=1.5, whold=7, lms2=16, lsrc=0.5, lms1=4, lms5=20, wms3=40)
 
 if __name__ == "__main__":

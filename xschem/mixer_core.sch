@@ -105,10 +105,11 @@ C {lab_pin.sym} 280 -60 0 0 {name=l34 sig_type=std_logic lab=GLA}
 C {lab_pin.sym} 320 -30 0 1 {name=l35 sig_type=std_logic lab=C4}
 C {lab_pin.sym} 320 -60 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {RF devices} -300 60 0 0 0.3 0.3 {}
-T {80/0.15 in 16 fingers: 15.6 mS at 1.09 mA, gm/I 14 at tt.
-Twice the first width for gm/I at the same current, so the
-node can stay above vdsat + 0.1 V (0.22 V) at every corner} -300 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -240 200 0 0 {name=M1 L=0.15 W=80 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {80/0.18 in 16 fingers: 13.8 mS at 0.96 mA, gm/I 14 at tt.
+Wide for gm/I, so the node can stay above vdsat + 0.1 V.
+L 0.18 cuts the output conductance that loads the node
+at L 0.15 and gains 1 dB or more at every corner} -300 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -240 200 0 0 {name=M1 L=0.18 W=80 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -119,7 +120,7 @@ C {lab_pin.sym} -220 170 0 1 {name=l37 sig_type=std_logic lab=C1}
 C {lab_pin.sym} -260 200 0 0 {name=l38 sig_type=std_logic lab=GRP}
 C {lab_pin.sym} -220 230 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -220 200 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -60 200 0 0 {name=M2 L=0.15 W=80 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -60 200 0 0 {name=M2 L=0.18 W=80 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -130,7 +131,7 @@ C {lab_pin.sym} -40 170 0 1 {name=l41 sig_type=std_logic lab=C2}
 C {lab_pin.sym} -80 200 0 0 {name=l42 sig_type=std_logic lab=GRN}
 C {lab_pin.sym} -40 230 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 200 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 200 0 0 {name=M3 L=0.15 W=80 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 200 0 0 {name=M3 L=0.18 W=80 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -141,7 +142,7 @@ C {lab_pin.sym} 140 170 0 1 {name=l45 sig_type=std_logic lab=C3}
 C {lab_pin.sym} 100 200 0 0 {name=l46 sig_type=std_logic lab=GRP}
 C {lab_pin.sym} 140 230 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 200 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=M4 L=0.15 W=80 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=M4 L=0.18 W=80 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
