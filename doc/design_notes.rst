@@ -542,3 +542,186 @@ nonlinear capacitance makes within nanoseconds, then the OUTP pass and the measu
 It prints gate_shift_mv and gate_error_mv, the largest miss of a gate's mean in the
 measured window against its searched value. The search costs about 1.3 CPU minutes a
 supply point. noise and offset still start from the two-pass state.
+
+8. Core over corners
+====================
+
+8.1 Choice of the load-loop drop
+--------------------------------
+
+The drop D was scanned with the 40/0.15 RF devices and the PTAT D of note 5.1
+(`signoff sim` of conversion_gain at every corner and both supply ends, schematic, before
+the steady-state search went in). Each cell gives the core gain, the total gain and the
+lowest section node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RSREF length (D at tt)
+     - tt 1.35 V
+     - ss -20 C 1.26 V
+     - ss 85 C 1.26 V
+     - ff 85 C 1.26 V
+     - ff 85 C 1.44 V
+   * - 66 um (0.31 V)
+     - 5.08, 16.92 dB, 0.507 V
+     - 4.37, 7.81 dB, 0.608 V
+     - 4.82, 16.19 dB, 0.405 V
+     - 4.24, 13.62 dB, 0.405 V
+     - 4.62, 14.58 dB, 0.501 V
+   * - 78 um (0.36 V)
+     - 5.89, 17.74 dB, 0.380 V
+     - 5.43, 9.32 dB, 0.508 V
+     - 5.56, 16.76 dB, 0.280 V
+     - 4.75, 14.02 dB, 0.280 V
+     - 5.14, 15.09 dB, 0.355 V
+   * - 91 um (0.41 V)
+     - 6.37, 18.06 dB, 0.261 V
+     - 6.20, 17.90 dB, 0.413 V
+     - 5.63, 16.52 dB, 0.173 V
+     - 4.64, 13.65 dB, 0.170 V
+     - 5.11, 14.85 dB, 0.226 V
+   * - 104 um (0.46 V)
+     - 6.50, 17.91 dB, 0.162 V
+     - 6.75, 18.57 dB, 0.327 V
+     - 4.57, 15.05 dB, 0.102 V
+     - 3.60, 12.25 dB, 0.096 V
+     - 4.17, 13.54 dB, 0.130 V
+
+A PTAT D spans 0.24 V to 0.60 V over the corners, and no single length gives both 5 dB of
+core at ff 85 C and 1.26 V and the node margin at the hot corners. A large D drives the
+RF device into triode at 85 C (0.10 V at 104 um). A small D at ss -20 C and 1.26 V leaves
+VBP at 0.12 V to 0.14 V, and the back end there collapses to 3.4 dB to 3.9 dB for a reason
+that was not found.
+
+8.2 Attempts on the core
+------------------------
+
+Each attempt below was judged at ff 85 C and 1.26 V, the weakest point (conversion_gain,
+schematic).
+
+1. 80/0.15 RF devices on the same replica current density gave a core of 5.13 dB and a
+   lowest node of 0.216 V. 120/0.15 gave only 4.76 dB, because the input divider and the
+   node capacitance grow faster than gm2.
+2. D as a PTAT drop in series with a tap on an NMOS diode's VGS (flat over temperature,
+   0.43 V to 0.44 V) gave 4.86 dB with the node at 0.334 V. Lowering the VBN replica
+   current to 6.5 uA raised it to 5.15 dB. A PMOS diode in place of the NMOS one moved D
+   the wrong way at ff (0.35 V against 0.38 V at tt, scratch DC scan with the start-up
+   file).
+3. L 0.18 for the RF devices and the VBN slice added 1.1 dB to 1.7 dB of core at every
+   point, because the output conductance at L 0.15 loads the section node. It pushed the
+   node below target at three points until D was lowered to 0.36 V to 0.40 V.
+
+The third state is kept. It meets the core, node, noise and power targets at every corner
+and both supply ends, but the total gain spreads by 7.3 dB (target 4 dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - D
+     - Core
+     - Back end
+     - Total
+     - Lowest node (saturation voltage plus 0.1 V)
+     - Power
+   * - tt, 1.35 V
+     - 0.378 V
+     - 7.96 dB
+     - 11.58 dB
+     - 19.55 dB
+     - 0.322 V (0.233 V)
+     - 8.95 mW
+   * - tt, 1.26 V
+     - 0.367 V
+     - 7.79 dB
+     - 11.11 dB
+     - 18.90 dB
+     - 0.280 V (0.227 V)
+     - 7.31 mW
+   * - ss -20 C, 1.26 V
+     - 0.360 V
+     - 9.02 dB
+     - 11.55 dB
+     - 20.56 dB
+     - 0.270 V (0.195 V)
+     - 5.90 mW
+   * - ss -20 C, 1.44 V
+     - 0.384 V
+     - 9.36 dB
+     - 12.88 dB
+     - 22.23 dB
+     - 0.297 V (0.205 V)
+     - 9.18 mW
+   * - ss 85 C, 1.26 V
+     - 0.382 V
+     - 7.35 dB
+     - 11.10 dB
+     - 18.45 dB
+     - 0.307 V (0.249 V)
+     - 7.38 mW
+   * - ss 85 C, 1.44 V
+     - 0.403 V
+     - 7.85 dB
+     - 11.92 dB
+     - 19.77 dB
+     - 0.383 V (0.260 V)
+     - 10.67 mW
+   * - ff 85 C, 1.26 V
+     - 0.376 V
+     - 5.59 dB
+     - 9.38 dB
+     - 14.97 dB
+     - 0.393 V (0.276 V)
+     - 9.24 mW
+   * - ff 85 C, 1.44 V
+     - 0.396 V
+     - 5.82 dB
+     - 9.94 dB
+     - 15.76 dB
+     - 0.524 V (0.290 V)
+     - 13.45 mW
+
+The saturation voltage is the kit model's vdsat of the RF device, the largest over the LO
+cycle (scratch copies of the bench deck with extra saves). The noise estimate reads
+9.53 dB at tt, 11.12 dB at ss -20 C, 13.12 dB at ss 85 C and 12.20 dB at ff 85 C, with no
+instant out of saturation. These figures were taken before the steady-state search and
+the filter-node capacitors of note 7.3 were merged.
+
+8.3 Noise contributors
+----------------------
+
+The table gives the largest shares of the output noise at 2 MHz at the frozen instant with
+the most output noise (scratch copy of the noise deck with per-device .noise, the state of
+note 8.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt, instant 7 (estimate 9.53 dB)
+     - Share
+     - ss 85 C, instant 0 (estimate 13.12 dB)
+     - Share
+   * - RF device, section 2
+     - 39.1 %
+     - RF device, section 1
+     - 40.5 %
+   * - RF device, section 3
+     - 39.1 %
+     - RF device, section 4
+     - 40.5 %
+   * - PMOS load, section 2
+     - 4.9 %
+     - PMOS load, section 1
+     - 5.3 %
+   * - PMOS load, section 3
+     - 4.9 %
+     - PMOS load, section 4
+     - 5.3 %
+   * - pair NMOS, sections 1 and 4
+     - 3.2 % each
+     - pair NMOS, sections 2 and 3
+     - 2.2 % each
+
+At other instants the ranking changes: at tt instant 0 the pair gate filter resistors of
+sections 2 and 3 take 20.2 % each, and the follower-gate settle switches 7.0 % each.
