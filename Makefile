@@ -8,11 +8,24 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: all netlists sim ramp_1ms crossings check test signoff clean
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS  := mixer_core
 
-all: netlists
+.PHONY: all netlists layout sim ramp_1ms crossings check test signoff clean
+
+all: netlists layout
 
 netlists: $(NETLISTS)
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# the script writes the .mag, its generated device cells and the GDS
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< build/layout > build/layout/$*.log 2>&1
+	@grep -q "^$* drc 0$$" build/layout/$*.log || { grep -iE "error|drc" build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # xschem can exit non-zero on a correct netlist, so the log and the file decide
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
@@ -49,7 +62,7 @@ crossings: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: netlists test signoff

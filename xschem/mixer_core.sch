@@ -22,11 +22,12 @@ C {iopin.sym} -560 -260 0 0 {name=p11 lab=C3}
 C {iopin.sym} -560 -230 0 0 {name=p12 lab=C4}
 C {iopin.sym} -560 -200 0 0 {name=p13 lab=SECM}
 T {RF coupling and gate bias} -300 -600 0 0 0.3 0.3 {}
-T {2 pF, one per RF pin, so each pin drives two RF gates} -300 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -260 -480 0 0 {name=C1 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+T {2 pF, one per RF pin, so each pin drives two RF gates;
+two 22 um plates, as the generator stops at 30 um} -300 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -260 -480 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
 C {lab_pin.sym} -260 -510 0 0 {name=l1 sig_type=std_logic lab=RFP}
 C {lab_pin.sym} -260 -450 0 0 {name=l2 sig_type=std_logic lab=GRP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -160 -480 0 0 {name=C2 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -160 -480 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
 C {lab_pin.sym} -160 -510 0 0 {name=l3 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} -160 -450 0 0 {name=l4 sig_type=std_logic lab=GRN}
 T {21 kohm: a shared gate node per pin, so the
@@ -151,31 +152,6 @@ C {lab_pin.sym} 320 170 0 1 {name=l49 sig_type=std_logic lab=C4}
 C {lab_pin.sym} 280 200 0 0 {name=l50 sig_type=std_logic lab=GRN}
 C {lab_pin.sym} 320 230 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 200 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {wire load estimates} -300 300 0 0 0.3 0.3 {}
-C {capa.sym} -260 380 0 0 {name=C5 value=10f}
-C {lab_pin.sym} -260 350 0 0 {name=l53 sig_type=std_logic lab=C1}
-C {lab_pin.sym} -260 410 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {capa.sym} -180 380 0 0 {name=C6 value=10f}
-C {lab_pin.sym} -180 350 0 0 {name=l55 sig_type=std_logic lab=C2}
-C {lab_pin.sym} -180 410 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {capa.sym} -100 380 0 0 {name=C7 value=10f}
-C {lab_pin.sym} -100 350 0 0 {name=l57 sig_type=std_logic lab=C3}
-C {lab_pin.sym} -100 410 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {capa.sym} -20 380 0 0 {name=C8 value=10f}
-C {lab_pin.sym} -20 350 0 0 {name=l59 sig_type=std_logic lab=C4}
-C {lab_pin.sym} -20 410 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {capa.sym} 60 380 0 0 {name=C9 value=20f}
-C {lab_pin.sym} 60 350 0 0 {name=l61 sig_type=std_logic lab=GRP}
-C {lab_pin.sym} 60 410 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {capa.sym} 140 380 0 0 {name=C10 value=20f}
-C {lab_pin.sym} 140 350 0 0 {name=l63 sig_type=std_logic lab=GRN}
-C {lab_pin.sym} 140 410 0 0 {name=l64 sig_type=std_logic lab=VSS}
-C {capa.sym} 220 380 0 0 {name=C11 value=20f}
-C {lab_pin.sym} 220 350 0 0 {name=l65 sig_type=std_logic lab=GLA}
-C {lab_pin.sym} 220 410 0 0 {name=l66 sig_type=std_logic lab=VSS}
-C {capa.sym} 300 380 0 0 {name=C12 value=20f}
-C {lab_pin.sym} 300 350 0 0 {name=l67 sig_type=std_logic lab=GLB}
-C {lab_pin.sym} 300 410 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {section mean for the load loop} 500 -600 0 0 0.3 0.3 {}
 T {50 kohm each: 0.6 % of the node conductance, and its
 4kT/R is 1/40 of the RF device noise at the node} 500 -570 0 0 0.2 0.2 {}
