@@ -47,7 +47,7 @@ let cn1 = -imag(i(v.x1.vc1)) / omega * 1e15
 let cn2 = -imag(i(v.x2.vc2)) / omega * 1e15
 let cn3 = -imag(i(v.x3.vc3)) / omega * 1e15
 let cn4 = -imag(i(v.x4.vc4)) / omega * 1e15
-let cn_max = max(cn1)
+let cn_max = cn1
 if cn2 > cn_max
   let cn_max = cn2
 end
