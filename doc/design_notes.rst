@@ -725,3 +725,50 @@ note 8.2).
 
 At other instants the ranking changes: at tt instant 0 the pair gate filter resistors of
 sections 2 and 3 take 20.2 % each, and the follower-gate settle switches 7.0 % each.
+
+9. Layout of the mixer core
+===========================
+
+layout/mixer_core.tcl draws the core with Magic's own device generators and wires it by
+coordinates. Each RF device and each PMOS load is split into two halves, placed as
+dummy 1 2 3 4 4 3 2 1 dummy, with the dummies' gates, sources and drains on their rail.
+The MIM capacitors sit in two columns beside the rows and the poly resistors under the
+NMOS row. The configuration signoff/mixer_core.toml holds the block to zero DRC errors
+(the kit's KLayout deck and Magic's full rules), an LVS match, the section node
+capacitance and the area.
+
+9.1 MIM size limit
+------------------
+
+Magic's MIM generator refuses a side over 30 um, so the 31 x 31 um RF coupling capacitor
+is now two 22 x 22 um plates in parallel (1.97 pF against 1.95 pF), in the schematic too.
+
+9.2 Rule failures on the way
+----------------------------
+
+The top gate contacts of the L 0.35 PMOS fingers, left unconnected, broke the metal1
+area rule (180 errors) until a metal1 bar joined them. Vias at wire ends and on 0.23 um
+source and drain stripes broke the one-direction enclosure rules (1224 via1, 64 metal2
+and 52 via2 errors) until each via's lower metal was stretched along y and its upper
+metal along x. A resistor pad centre off the 5 nm grid rounded a via1 to 0.255 um
+(18 errors), so every coordinate now snaps to the grid. A script procedure named snap
+replaced Magic's own command of that name and broke the device generator.
+
+9.3 Section node and gate wiring
+--------------------------------
+
+bench/mixer_core_cn.sp reads each section node's capacitance at 1452 MHz from the
+extracted core, with the pair gates excluded and the bias set by hand (VBN 0.70 V, VBP
+at VDD - 1.0 V, nodes at VDD - 0.5 V). With the 80/0.18 RF devices the largest node reads
+105 fF at ss 85 C and 100 fF at the other corners (signoff run of the mixer_core
+configuration), against the 0.2 pF budget; with the earlier 40/0.15 devices it read
+72 fF at tt, of which 32 fF was wiring. The RF and LO gate nodes carry far more
+capacitance than the 20 fF estimates of the schematic, 128 fF and 133 fF at the RF gates
+and 84 fF and 80 fF at the LO gates, mostly the MIM bottom plates to the substrate.
+
+9.4 Layout fault
+----------------
+
+tests/faults/rf_gates_swapped.patch swaps the RF gates of sections 3 and 4 between RFP
+and RFN in the script, one changed line. The lvs check of the mixer_core configuration
+catches it (signoff run of that configuration).

@@ -7,9 +7,9 @@
 # ---------------------------------------------------------------------------
 # Device sizes (as in xschem/mixer_core.sch)
 # ---------------------------------------------------------------------------
-set rf_w        40      ;# RF nfet_01v8_lvt, total width
-set rf_l        0.15
-set rf_nf       8
+set rf_w        80      ;# RF nfet_01v8_lvt, total width
+set rf_l        0.18
+set rf_nf       16
 set load_w      60      ;# pfet_01v8_lvt triode load
 set load_l      0.35
 set load_nf     12
