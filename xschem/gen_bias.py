@@ -111,17 +111,20 @@ def build(params):
     # the load gates behind the 21 kohm bias resistors, which is the dominant
     # pole, so VBP needs no capacitor. Mirror ratios use equal finger widths,
     # because the narrow-width shift of a 2 um finger against a 4 um one
-    # alone offsets SECM by 20 mV.
+    # alone offsets SECM by 20 mV. The devices are sized for about 5 mV sigma of
+    # input offset, because the settle window on SECM - SREF is only +- 27 mV
+    # and an offset outside it holds SETTLE high with the IF shorted. The 4/1
+    # mirrors gave 14 mV. Larger mirrors cost phase margin at their gates.
     group("load loop amplifier", [
         ("MLT", "nfet_01v8_lvt", p["wline"], 1, 1, "amp_tail", "nbias", "vssa", "VSS", "tail, 4.4 uA, a copy of the nbias diode"),
-        ("MLI1", "nfet_01v8_lvt", p["wli"], p["lli"], 1, "amp_left", "SECM", "amp_tail", "VSS", "input on SECM, 1/2 so gm/I stays near 10"),
+        ("MLI1", "nfet_01v8_lvt", p["wli"], p["lli"], 1, "amp_left", "SECM", "amp_tail", "VSS", "input on SECM, W/L 0.5 keeps gm/I near 10, 32 um2 for offset"),
         ("MLI2", "nfet_01v8_lvt", p["wli"], p["lli"], 1, "amp_right", "sref", "amp_tail", "VSS", "input on SREF, equal to MLI1"),
-        ("MLP1", "pfet_01v8_lvt", 4, 1, 2, "amp_left", "amp_left", "VDD", "VDD", "PMOS diode, 2 uA in two 2 um fingers"),
-        ("MLP2", "pfet_01v8_lvt", 4, 1, 2, "amp_right", "amp_right", "VDD", "VDD", "PMOS diode, equal to MLP1"),
-        ("MLP3", "pfet_01v8_lvt", 4, 1, 2, "amp_sink", "amp_right", "VDD", "VDD", "copy of MLP2 into the NMOS diode"),
-        ("MLN3", "nfet_01v8_lvt", 8, 1, 2, "amp_sink", "amp_sink", "vssa", "VSS", "NMOS diode, 0.25 uA/um"),
-        ("MLPO", "pfet_01v8_lvt", 4, 1, 2, "VBP", "amp_left", "VDD", "VDD", "output source, fingers of MLP1 for an exact 1:1"),
-        ("MLNO", "nfet_01v8_lvt", 8, 1, 2, "VBP", "amp_sink", "vssa", "VSS", "output sink, 0.25 uA/um, saturated down to 0.1 V"),
+        ("MLP1", "pfet_01v8_lvt", p["wlp"], p["llp"], int(p["wlp"] / 2), "amp_left", "amp_left", "VDD", "VDD", "PMOS diode, 2 uA in 2/4 fingers, moderate inversion"),
+        ("MLP2", "pfet_01v8_lvt", p["wlp"], p["llp"], int(p["wlp"] / 2), "amp_right", "amp_right", "VDD", "VDD", "PMOS diode, equal to MLP1"),
+        ("MLP3", "pfet_01v8_lvt", p["wlp"], p["llp"], int(p["wlp"] / 2), "amp_sink", "amp_right", "VDD", "VDD", "copy of MLP2 into the NMOS diode"),
+        ("MLN3", "nfet_01v8_lvt", p["wln"], p["lln"], int(p["wln"] / 4), "amp_sink", "amp_sink", "vssa", "VSS", "NMOS diode, 4/2 fingers"),
+        ("MLPO", "pfet_01v8_lvt", p["wlp"], p["llp"], int(p["wlp"] / 2), "VBP", "amp_left", "VDD", "VDD", "output source, fingers of MLP1 for an exact 1:1"),
+        ("MLNO", "nfet_01v8_lvt", p["wln"], p["lln"], int(p["wln"] / 4), "VBP", "amp_sink", "vssa", "VSS", "output sink, weak inversion, saturated down to 0.1 V"),
         ("MLPU1", "pfet_01v8", 0.42, 0.25, 1, "amp_left", "en_i", "VDD", "VDD", "pull-up with EN low"),
         ("MLPU2", "pfet_01v8", 0.42, 0.25, 1, "amp_right", "en_i", "VDD", "VDD", "pull-up with EN low"),
         ("MLND", "nfet_01v8", 0.42, 0.15, 1, "amp_sink", "enb", "VSS", "VSS", "pull-down with EN low"),
@@ -298,7 +301,7 @@ def symbol():
 
 
 DEFAULT = dict(wref=20, nfref=2, wline=8, wbn=19.6, wgn=31, wbf=36, wbg=58.8,
-               lsref=91, wli=1, lli=2, wgp=43, lref=72, lbg=10.5,
+               lsref=91, wli=4, lli=8, wlp=4, llp=4, wln=16, lln=2, wgp=43, lref=72, lbg=10.5,
                wcs=32, ltrip=5, lhold=1.5, whold=7, lms2=16, lsrc=0.5, lms1=4, lms5=20, wms3=40)
 
 if __name__ == "__main__":
