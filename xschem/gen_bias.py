@@ -148,16 +148,18 @@ def build(params):
     ])
 
     # Window on SECM - SREF wider than the loop's static error with the LO
-    # running (6 mV at ss -20 C). Inside it the load-loop OTA is linear, so
-    # the hold that follows covers about ten loop time constants.
+    # running (up to 30 mV at the ff 85 C, 1.26 V, high-RC crossing) plus the
+    # amplifier's and the window's own offsets (about 5 mV and 7 mV sigma).
+    # Inside it the load-loop OTA is linear, so the hold that follows covers
+    # about ten loop time constants.
     group("settle loop window", [
         ("MWT", "nfet_01v8_lvt", 2, 2, 2, "win_tail", "nbias", "vssa", "VSS", "tail, two 1/2 units from nbias, 0.5 uA"),
         ("MW1", "nfet_01v8_lvt", 4, 2, 1, "win_left", "SECM", "win_tail", "VSS", "input on SECM, weak inversion, 2 mV sigma"),
         ("MW2", "nfet_01v8_lvt", 4, 2, 1, "win_right", "sref", "win_tail", "VSS", "input on SREF, equal to MW1"),
         ("MWP1", "pfet_01v8_lvt", 2, 4, 2, "win_left", "win_left", "VDD", "VDD", "PMOS diode, two 1/4 fingers"),
         ("MWP2", "pfet_01v8_lvt", 2, 4, 2, "win_right", "win_right", "VDD", "VDD", "PMOS diode, equal to MWP1"),
-        ("MWP3", "pfet_01v8_lvt", 3, 4, 3, "high_src", "win_left", "VDD", "VDD", "1.5 x left: high while SECM > SREF - 27 mV"),
-        ("MWP4", "pfet_01v8_lvt", 3, 4, 3, "low_src", "win_right", "VDD", "VDD", "1.5 x right: high while SECM < SREF + 27 mV"),
+        ("MWP3", "pfet_01v8_lvt", 4, 4, 4, "high_src", "win_left", "VDD", "VDD", "2 x left: high while SECM > SREF - 43 mV"),
+        ("MWP4", "pfet_01v8_lvt", 4, 4, 4, "low_src", "win_right", "VDD", "VDD", "2 x right: high while SECM < SREF + 43 mV"),
         ("MWS3", "pfet_01v8", 0.42, 0.25, 1, "window_high", "enb", "high_src", "VDD", "series switch on the drain, so the copy ratio holds"),
         ("MWS4", "pfet_01v8", 0.42, 0.25, 1, "window_low", "enb", "low_src", "VDD", "series switch on the drain"),
         ("MWN3", "nfet_01v8_lvt", 1, 2, 1, "window_high", "nbias", "vssa", "VSS", "half the tail, one unit"),
