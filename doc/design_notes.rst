@@ -772,3 +772,24 @@ and 84 fF and 80 fF at the LO gates, mostly the MIM bottom plates to the substra
 tests/faults/rf_gates_swapped.patch swaps the RF gates of sections 3 and 4 between RFP
 and RFN in the script, one changed line. The lvs check of the mixer_core configuration
 catches it (signoff run of that configuration).
+
+6.4 SETTLE held by the window under mismatch
+--------------------------------------------
+
+The two samples of note 6.2 did not fail in the transconductor. In both the SETTLE window
+comparator held SETTLE high through the measured window (SECM - SREF at +20 mV and
+-21 mV against the +-27 mV window), so the fast-settle switches held the follower gates
+at VBG and the IF at the pins fell to 0.025 V and 0.015 V against 0.112 V (scratch probes
+of the sample decks with the start-up file). The common mode of OUTP and OUTN ran from
+0.45 V to 0.69 V over the samples without costing gain. A scratch DC test of the bias
+block over 60 seeds put the load-loop amplifier's offset at 14.2 mV sigma (PMOS mirrors
+about 11 mV, NMOS mirror and input pair about 6.5 mV each) and the window edges at
+6 mV to 8 mV sigma. The amplifier now uses a 4/8 input pair, 4/4 PMOS and 16/2 NMOS
+mirrors, for 4.6 mV sigma. Larger PMOS mirrors cost too much margin (16/4 gave 59.4 deg
+and 8/8 47.1 deg at tt); with 4/4 the load loop reads 65 deg at tt and 61.3 deg at
+ss 85 C. With the amplifier alone, two other samples still stuck on the window's own
+offset and start transient, so the window's PMOS copies went from 1.5 to 2 times the
+diode, about +-43 mV. conversion_gain over the ten samples at tt then read 18.53 dB to
+19.24 dB (signoff sim, extracted mixer core, schematic elsewhere). The window still
+departs from the plan's 5 mV and can stick where the loop's error is large (design
+review case W1).

@@ -12,7 +12,9 @@ Pictrio design review
 The plan was reviewed on paper before any design work by reviewers who had only the
 requirements and the plan. Each finding below came with a failing case worked by hand
 against the kit's model files. A second review of the same plan later added the cases
-S1 to S4. No limit was eased in answer to any finding.
+S1 to S4, its second revision the cases V1 to V4 for the load loop, and a review of the
+SETTLE window, which departs from the plan's 5 mV, the cases W1 to W4. No limit was
+eased in answer to any finding.
 
 2. Findings
 ===========
@@ -135,15 +137,16 @@ bench, figure or test that covers it.
        loop has settled, so the pair gates carry the rest of the step.
      - SETTLE is to stay high while VDD rises, until the reference and SECM have settled,
        and for about 1 us after.
-     - still open: ``enable.ready_us`` reads 3.41 us at tt with the loop in (row ready
-       pending); the 1 us and 100 us ramps are not run
+     - ``enable.ready_us`` (1.61 us at tt), ``bias_startup.error_1us_pct`` and
+       ``error_100us_pct``, and ``make ramp_1ms`` (0.51 % at tt, design notes 6.3);
+       the 1 us ramp at ss_cold is still listed (settle_ramp_1us_ss_cold)
    * - V2
      - high
      - Both pair devices saturated at the ripple peak needs a supply of four times the
        ripple plus the IF swing.
      - The rule is dropped. The back end is to be measured with the ripple present.
-     - still open: ``ripple_mv`` is printed at every corner and supply end; the stage split
-       (core and back end) is not printed yet
+     - ``conversion_gain.core_gain_db``, ``back_end_db`` and ``ripple_mv`` at every corner
+       and supply end, measured with the ripple present
    * - V3
      - medium
      - The two-pass start pins SECM through the section nodes, and the loop's gain turns
@@ -151,10 +154,42 @@ bench, figure or test that covers it.
      - The first pass runs 600 ns and the measured passes start SECM, VBP and the
        amplifier nodes with ``.ic`` beside the section nodes.
      - ``conversion_gain.gain_db`` at every corner (-8.3 dB at ss_cold before the fix,
-       19.2 dB after); the searched state and a window-drift figure are not built
+       19.2 dB after), started from the searched state of bench/steady_state.sp, with
+       ``gate_shift_mv`` and ``gate_error_mv`` printed
    * - V4
      - medium
      - Extraction, the load-loop bench, the search and the offset samples may exceed the
        CI budget.
      - CI time is budgeted in core-minutes.
-     - ``load_loop.sim_time_ns`` is printed; CI's own run time is not printed yet
+     - every bench prints ``sim_time_ns`` and .ci/run prints its own run time
+   * - W1
+     - high
+     - The SETTLE window compares SECM with SREF, but the loop settles at SREF plus its DC
+       error plus the amplifier offset. At ff 85 C, 1.26 V with high resistors and
+       capacitors the error is +30 mV, so with a window of about +-43 mV and 7.6 mV to
+       9.2 mV sigma of offsets 3 % to 8 % of parts would hold SETTLE high for good.
+     - The window was widened from +-27 mV (2 of 10 samples stuck at tt) to about
+       +-43 mV, and the amplifier offset cut from 14.2 mV to 4.6 mV sigma. A timeout or a
+       slope detector on VBP, which cannot stick, is not built.
+     - still open: ``conversion_gain`` samples at tt (10 of 10 released); no mismatch run
+       of the enable bench or at the crossings (pending settle_window_stuck)
+   * - W2
+     - medium
+     - CI does not see W1: the crossing is not a sign-off corner and the enable bench has
+       no mismatch samples.
+     - none yet
+     - still open (pending settle_window_stuck)
+   * - W3
+     - medium
+     - SETTLE has no latch, so a window that opens later (a temperature step, a supply
+       glitch at the slope detector) closes the fast-settle switches in operation.
+     - none yet
+     - still open (pending settle_relatch)
+   * - W4
+     - low
+     - The window's flip point was stated as a 2:1 current ratio, which gives only
+       n Ut ln 2.
+     - The copies are 2:1 into half-tail sinks, so each output flips at a 3:1 ratio of the
+       input pair, n Ut ln 3, about 40 mV at 27 C and 44 mV to 51 mV at 85 C.
+     - the device comments in xschem/gen_bias.py; no DC sweep of the edges yet
+
