@@ -8,8 +8,9 @@ so the section node carries the product of RF and LO. The sections are cross-con
 so that RF and LO feedthrough cancel, and each section node is AC-coupled into a
 complementary transconductance pair. Two matched diode loads sum the pair currents into
 the IF voltage, which two source followers drive onto the IF pins. A self-biased
-inverter buffers the LO, and a beta multiplier with start-up, enable and a settle
-one-shot biases every block.
+inverter buffers the LO, and a beta multiplier with start-up, enable and SETTLE logic
+biases every block. A load loop holds the mean of the four section nodes at a set drop
+below VDD by moving the load gate bias VBP.
 
 ```
  LOP,LON ─► lo_buffer ─► LOA,LOB ─┐
@@ -42,15 +43,18 @@ doc/datasheet.rst and signoff/pending.
 
 ## Set-up
 
-The project needs ngspice, xschem, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy,
+The project needs ngspice, xschem, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy,
 scipy and pytest, and the sign-off command `signoff`, which judges every figure against
 the locked limits. Only a last line of SIGNOFF PASS from `signoff` is signed off. While
 rows stay open it ends in SIGNOFF OPEN, and each open row is listed with its reason in
 signoff/pending.
 
 ```
-make sim      # netlists from xschem, then every bench at the typical corner
-make check    # pytest, then signoff run on every configuration in signoff/
+make sim        # netlists from xschem, then every bench at the typical corner
+make layout     # the drawn blocks from their Magic Tcl scripts, into build/layout
+make check      # pytest, then signoff run on every configuration in signoff/
+make crossings  # each block's shortest bench at the corner crossings (outside CI)
+make ramp_1ms   # the 1 ms supply ramp (outside CI), CORNER=tt by default
 ```
 
 `.ci/run` installs the Python packages, calls `make check` and prints signoff/pending.
@@ -62,8 +66,9 @@ The plots in doc/ are drawn by doc/plot_waveforms.py, which also needs matplotli
 |---|---|
 | xschem | the five leaf schematics and symbols, two of them typed out by the gen_*.py scripts beside them |
 | spice | pictrio.spice, the hand-written top level |
-| bench | one ngspice deck a bench, and the load-loop start (loop_start.sp, loop_start.ctl) that the gain, noise and offset decks include |
+| layout | one Magic Tcl script a drawn block, and plot.py for the layout pictures |
+| bench | one ngspice deck a bench, the load-loop start and the coupled-gate search that the gain, noise and offset decks include, and crossings.toml |
 | measure | tone amplitude, conversion gain and noise figure code called by the benches |
-| signoff | the sign-off configuration, the locked limits copy and the pending list |
-| tests | pytest tests, cases written here and the planted fault patch |
+| signoff | the sign-off configurations (the whole IP, and one a drawn block), the locked limits copy and the pending list |
+| tests | pytest tests, cases written here and the planted fault patches |
 | doc | datasheet, design review, design notes and plots |
