@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS  := mixer_core
+LAYOUTS  := mixer_core transconductor
 
 .PHONY: all netlists layout sim ramp_1ms crossings check test signoff clean
 

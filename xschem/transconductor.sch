@@ -345,10 +345,3 @@ C {lab_pin.sym} 1540 530 0 0 {name=l231 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 500 0 0 {name=C12 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1640 470 0 0 {name=l232 lab=OUTN}
 C {lab_pin.sym} 1640 530 0 0 {name=l233 lab=VSS}
-T {wire load estimates} 800 360 0 0 0.3 0.3 {}
-C {capa.sym} 840 500 0 0 {name=C9 value=20f}
-C {lab_pin.sym} 840 470 0 0 {name=l177 lab=OUTP}
-C {lab_pin.sym} 840 530 0 0 {name=l178 lab=VSS}
-C {capa.sym} 920 500 0 0 {name=C10 value=20f}
-C {lab_pin.sym} 920 470 0 0 {name=l179 lab=OUTN}
-C {lab_pin.sym} 920 530 0 0 {name=l180 lab=VSS}

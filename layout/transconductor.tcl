@@ -1,0 +1,572 @@
+# ---------------------------------------------------------------------------
+# transconductor.tcl   Transconductor layout from the kit's generators
+# ---------------------------------------------------------------------------
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#       layout/transconductor.tcl OUT_DIR
+
+# ---------------------------------------------------------------------------
+# Device sizes (as in xschem/transconductor.sch)
+# ---------------------------------------------------------------------------
+set pair_n_w      5       ;# pair nfet_01v8_lvt, drawn as two halves
+set pair_n_l      0.25
+set pair_p_w      18      ;# pair pfet_01v8_lvt, nf 2 drawn as two halves
+set pair_p_l      0.35
+set diode_p_w     1.5     ;# diode load pfet_01v8_lvt
+set diode_p_l     0.35
+set diode_n_w     0.42    ;# diode load nfet_01v8_lvt
+set diode_n_l     0.25
+set sink_w        20      ;# load sink nfet_01v8, drawn as two halves
+set sink_l        0.15
+set pseudo_w      0.42    ;# pseudo-resistor half, pfet_01v8
+set pseudo_l      1
+set settle_w      0.42    ;# settle switch, pfet_01v8_lvt
+set settle_l      0.35
+set inv_w         0.42
+set inv_l         0.15
+set coupling_n    14      ;# MIM sides
+set coupling_p    20
+set filter_cap    3
+set out_cap       22
+set res_w         0.35
+set filter_res_l  213
+set filter_segs   8       ;# folded into series segments joined on metal1
+set load_res_l    16.5
+
+set out_dir [lindex $argv end]
+if {![file isdirectory $out_dir]} {set out_dir build/layout}
+file mkdir $out_dir
+cd $out_dir
+
+# ---------------------------------------------------------------------------
+# Drawing helpers, all in um
+# ---------------------------------------------------------------------------
+proc on_grid {value} {return [expr {round($value / 0.005) * 0.005}]}
+proc um {value} {return [format %.3fum [on_grid $value]]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
+        [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.32}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1,$x2) - $half}] [expr {$y - $half}] \
+                [expr {max($x1,$x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.32}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1,$y2) - $half}] \
+                [expr {$x + $half}] [expr {max($y1,$y2) + $half}]
+}
+
+# Cuts are painted after every wire, because wire paint over a cut clips it.
+# Each cut gets its lower metal stretched along y and its upper metal along
+# x, so one direction always has the wider enclosure.
+set cuts {}
+proc via {type x y} {
+    global cuts
+    lappend cuts [list $type $x $y]
+}
+
+proc paint_cut {type x y} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    set patch [dict get {
+        via1 {0.13 metal1 0.13 0.23 metal2 0.23 0.16}
+        via2 {0.14 metal2 0.24 0.16 metal3 0.2 0.26}
+        via3 {0.16 metal3 0.2 0.26 metal4 0.3 0.3}} $type]
+    lassign $patch half lower lower_x lower_y upper upper_x upper_y
+    rect $lower [expr {$x - $lower_x}] [expr {$y - $lower_y}] [expr {$x + $lower_x}] [expr {$y + $lower_y}]
+    rect $upper [expr {$x - $upper_x}] [expr {$y - $upper_y}] [expr {$x + $upper_x}] [expr {$y + $upper_y}]
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+set port_order {VDD VSS C1 C2 C3 C4 VGN VGP SETTLE OUTP OUTN}
+proc port_label {name layer x y} {
+    global port_order
+    box [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+    port make [expr {[lsearch $port_order $name] + 1}]
+}
+
+# one cell per device kind, copies placed by their centre
+proc device {kind args} {
+    box 0 0 0 0
+    magic::gencell sky130::$kind generated_$kind {*}$args
+    set name [instance list celldef]
+    delete
+    return $name
+}
+
+proc place {cell x y instance} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0
+    identify $instance
+    select clear
+}
+
+proc half_size {cell} {
+    lassign [cellname property $cell FIXED_BBOX] x1 y1 x2 y2
+    return [list [expr {($x2 - $x1) / 400.0}] [expr {($y2 - $y1) / 400.0}]]
+}
+
+# A .mag left by an earlier run would be loaded and drawn over.
+file delete -force transconductor.mag
+load transconductor
+select top cell
+edit
+
+# ---------------------------------------------------------------------------
+# Buses and spines
+# ---------------------------------------------------------------------------
+# Every terminal drops on metal1 to a metal2 bus of its own row, and buses
+# of one net are joined by a metal3 spine.
+set buses [dict create]
+proc bus {key y} {
+    global buses
+    dict set buses $key [list $y {}]
+}
+proc bus_y {key} {
+    global buses
+    return [lindex [dict get $buses $key] 0]
+}
+proc reach {key x} {
+    global buses
+    lassign [dict get $buses $key] y xs
+    lappend xs $x
+    dict set buses $key [list $y $xs]
+}
+
+proc drop {key x y {width 0.26}} {
+    set bus [bus_y $key]
+    vwire metal1 $x $y $bus $width
+    via via1 $x $bus
+    reach $key $x
+}
+
+proc spine {x keys {extra {}}} {
+    set ys $extra
+    foreach key $keys {
+        set y [bus_y $key]
+        lappend ys $y
+        via via2 $x $y
+        reach $key $x
+    }
+    vwire metal3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+}
+
+# ---------------------------------------------------------------------------
+# Transistor rows
+# ---------------------------------------------------------------------------
+# Rows sit in bands. Each band has one bus level a net under its rows, for
+# sources, drains and ring ties, and one over them for gates.
+proc band {name bottom half_h under over} {
+    set y [expr {$bottom + 0.6 * ([llength $under] - 1) + 0.7 + $half_h}]
+    set level [expr {$y - $half_h - 0.7}]
+    foreach net $under {
+        bus ${name}_u/$net $level
+        set level [expr {$level - 0.6}]
+    }
+    set level [expr {$y + $half_h + 0.7}]
+    foreach net $over {
+        bus ${name}_o/$net $level
+        set level [expr {$level + 0.6}]
+    }
+    return [list $y [expr {$level - 0.6}]]
+}
+
+# The generator moves the gate contact with the width and length, so its
+# height is read back from the cell for the gate bar.
+set contact_y [dict create]
+proc mos {kind w l nf args} {
+    global contact_y
+    set cell [device $kind w $w l $l nf $nf guard 1 botc 0 {*}$args]
+    if {![dict exists $contact_y $cell]} {
+        lassign [half_size $cell] half_w half_h
+        set pitch [expr {(2 * $half_w - 1.14) / $nf}]
+        set gate_x [expr {-($nf / 2.0 - 0.5) * $pitch}]
+        load $cell
+        save $cell
+        load transconductor
+        select top cell
+        edit
+        set file [open $cell.mag]
+        set layer {}
+        set low 1e9
+        set high -1e9
+        set half 0
+        foreach line [split [read $file] \n] {
+            if {[regexp {^<< (\S+) >>} $line -> layer]} {continue}
+            if {$layer ne "metal1" || ![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {continue}
+            lassign [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]] x1 y1 x2 y2
+            if {$x1 <= $gate_x && $x2 >= $gate_x && $y1 > $w / 2.0} {
+                set low  [expr {min($low, $y1)}]
+                set high [expr {max($high, $y2)}]
+                set half [expr {max($half, ($x2 - $x1) / 2.0)}]
+            }
+        }
+        close $file
+        dict set contact_y $cell [list $low $high $half]
+    }
+    return $cell
+}
+
+# A plan entry is {stripe_nets gate_net}, a dummy has no gate net. The end
+# units carry the ring contacts, and the ring is the body.
+proc draw_row {band name kind w l nf x0 row_y plan body} {
+    set count [llength $plan]
+    set x $x0
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $plan $index] nets gate
+        set extra {}
+        if {$index == 0} {lappend extra viagl 100}
+        if {$index == $count - 1} {lappend extra viagr 100}
+        set cell [mos $kind $w $l $nf {*}$extra]
+        lassign [half_size $cell] half_w half_h
+        set x [expr {$x + $half_w}]
+        place $cell $x $row_y ${name}$index
+        set pitch [expr {(2 * $half_w - 1.14) / $nf}]
+
+        for {set stripe 0} {$stripe <= $nf} {incr stripe} {
+            set stripe_x [expr {$x + ($stripe - $nf / 2.0) * $pitch}]
+            drop ${band}_u/[lindex $nets $stripe] $stripe_x [expr {$row_y - 0.15}]
+        }
+
+        global contact_y
+        lassign [dict get $contact_y $cell] contact_low contact_high contact_half
+        set gate_end [expr {($nf / 2.0 - 0.5) * $pitch + $contact_half}]
+        set bar_in  [expr {$row_y + $contact_low}]
+        set bar_out [expr {$row_y + $contact_high}]
+        if {$gate eq ""} {
+            # dummy gate to the ring contacts at the row end
+            set ring_x [expr {$index == 0 ? $x - $half_w - 0.085 : $x + $half_w + 0.085}]
+            rect metal1 [expr {min($ring_x, $x - $gate_end)}] $bar_in [expr {max($ring_x, $x + $gate_end)}] $bar_out
+            vwire metal1 [expr {$index == 0 ? $x - $half_w : $x + $half_w}] $row_y $bar_out 0.26
+        } else {
+            rect metal1 [expr {$x - $gate_end}] $bar_in [expr {$x + $gate_end}] $bar_out
+            drop ${band}_o/$gate $x $bar_out
+        }
+        if {$index == 0} {drop ${band}_u/$body [expr {$x - $half_w}] $row_y}
+        if {$index == $count - 1} {drop ${band}_u/$body [expr {$x + $half_w}] $row_y}
+        set x [expr {$x + $half_w}]
+    }
+    return $x
+}
+
+proc row_half {kind w l nf} {
+    return [lindex [half_size [mos $kind $w $l $nf viagl 100]] 1]
+}
+
+set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
+set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
+set nfet     sky130_fd_pr__nfet_01v8
+set pfet     sky130_fd_pr__pfet_01v8
+
+set row_gap  2.0
+set rows_x0  2.0
+set row_space 3.0
+
+# ---------------------------------------------------------------------------
+# NMOS band: pairs, diode loads, SETTLE inverter
+# ---------------------------------------------------------------------------
+# pairs in common centroid 1 2 3 4 4 3 2 1 with a dummy at each end
+set order {0 1 2 3 4 4 3 2 1 0}
+set out_net {1 OUTP 2 OUTP 3 OUTN 4 OUTN}
+set pair_n_half [expr {$pair_n_w / 2.0}]
+set pair_p_half [expr {$pair_p_w / 2.0}]
+set plan_n {}
+set plan_p {}
+foreach section $order {
+    if {$section == 0} {
+        lappend plan_n {{VSS VSS} {}}
+        lappend plan_p {{VDD VDD} {}}
+    } else {
+        lappend plan_n [list [list VSS [dict get $out_net $section]] GN$section]
+        lappend plan_p [list [list VDD [dict get $out_net $section]] GP$section]
+    }
+}
+
+set half [row_half $nfet_lvt $pair_n_half $pair_n_l 1]
+lassign [band nb 2.0 $half {VSS OUTP OUTN FP FN SETTLEB} {GN1 GN2 GN3 GN4 OUTP OUTN SETTLE}] nb_y nb_top
+set x [draw_row nb PN $nfet_lvt $pair_n_half $pair_n_l 1 $rows_x0 $nb_y $plan_n VSS]
+# The 0.42 um NMOS diodes are at the minimum width, so they sit side by side.
+set plan {{{VSS VSS} {}} {{FP OUTP} OUTP} {{FN OUTN} OUTN} {{VSS VSS} {}}}
+set x [draw_row nb DN $nfet_lvt $diode_n_w $diode_n_l 1 [expr {$x + $row_space}] $nb_y $plan VSS]
+set x [draw_row nb IN $nfet $inv_w $inv_l 1 [expr {$x + $row_space}] $nb_y {{{VSS SETTLEB} SETTLE}} VSS]
+
+# ---------------------------------------------------------------------------
+# Sink band, A B B A between dummies
+# ---------------------------------------------------------------------------
+# Two-finger units leave the second gate contact at the bottom, so every
+# unit is one finger of half the sink width.
+set sink_finger  [expr {$sink_w / 2.0}]
+set half [row_half $nfet $sink_finger $sink_l 1]
+lassign [band sb [expr {$nb_top + $row_gap}] $half {VSS FP FN} {VGN}] sb_y sb_top
+set plan [list {{VSS VSS} {}} {{VSS FP} VGN} {{VSS FN} VGN} \
+               {{VSS FN} VGN} {{VSS FP} VGN} {{VSS VSS} {}}]
+draw_row sb SK $nfet $sink_finger $sink_l 1 $rows_x0 $sb_y $plan VSS
+
+# ---------------------------------------------------------------------------
+# PMOS band: pairs, diode loads, SETTLE inverter
+# ---------------------------------------------------------------------------
+set half [row_half $pfet_lvt $pair_p_half $pair_p_l 1]
+lassign [band pb [expr {$sb_top + $row_gap + 1.0}] $half {VDD OUTP OUTN SETTLEB} {GP1 GP2 GP3 GP4 OUTP OUTN SETTLE}] pb_y pb_top
+set x [draw_row pb PP $pfet_lvt $pair_p_half $pair_p_l 1 $rows_x0 $pb_y $plan_p VDD]
+set diode_p_half [expr {$diode_p_w / 2.0}]
+set plan {{{VDD VDD} {}} {{VDD OUTP} OUTP} {{VDD OUTN} OUTN} \
+          {{VDD OUTN} OUTN} {{VDD OUTP} OUTP} {{VDD VDD} {}}}
+set x [draw_row pb DP $pfet_lvt $diode_p_half $diode_p_l 1 [expr {$x + $row_space}] $pb_y $plan VDD]
+set x [draw_row pb IP $pfet $inv_w $inv_l 1 [expr {$x + $row_space}] $pb_y {{{VDD SETTLEB} SETTLE}} VDD]
+
+# ---------------------------------------------------------------------------
+# Gate bias bands
+# ---------------------------------------------------------------------------
+# Each pseudo-resistor half has its own body, so the halves on the filter
+# node side sit in wells of their own, spaced for the well rule.
+set under {VGN VGP}
+set over {}
+foreach side {N P} {
+    foreach section {1 2 3 4} {
+        lappend under X$side$section S$side$section
+        lappend over X$side$section
+    }
+}
+set half [row_half $pfet $pseudo_w $pseudo_l 1]
+lassign [band hb [expr {$pb_top + $row_gap + 1.0}] $half $under $over] hb_y hb_top
+set x $rows_x0
+foreach side {N P} {
+    set plan {}
+    foreach section {1 2 3 4} {lappend plan [list [list VG$side X$side$section] X$side$section]}
+    set x [draw_row hb HV$side $pfet $pseudo_w $pseudo_l 1 $x $hb_y $plan VG$side]
+    set x [expr {$x + $row_space}]
+}
+foreach side {N P} {
+    foreach section {1 2 3 4} {
+        set plan [list [list [list S$side$section X$side$section] X$side$section]]
+        set x [draw_row hb HS$side$section $pfet $pseudo_w $pseudo_l 1 $x $hb_y $plan S$side$section]
+        set x [expr {$x + $row_space}]
+    }
+}
+
+set under {VGN VGP}
+foreach side {N P} {
+    foreach section {1 2 3 4} {lappend under S$side$section}
+}
+set half [row_half $pfet_lvt $settle_w $settle_l 1]
+lassign [band wb [expr {$hb_top + $row_gap + 1.0}] $half $under {SETTLEB}] wb_y wb_top
+set x $rows_x0
+foreach side {N P} {
+    set plan {}
+    foreach section {1 2 3 4} {lappend plan [list [list VG$side S$side$section] SETTLEB]}
+    set x [draw_row wb SW$side $pfet_lvt $settle_w $settle_l 1 $x $wb_y $plan VG$side]
+    set x [expr {$x + $row_space}]
+}
+
+# ---------------------------------------------------------------------------
+# Resistors
+# ---------------------------------------------------------------------------
+# Each filter resistor is a row of straight segments from the kit's
+# generator joined end to end on metal1, so every segment keeps its drawn
+# length and the match adds them up.
+set segment_l [expr {double($filter_res_l) / $filter_segs}]
+set res_filter [device sky130_fd_pr__res_high_po_0p35 w $res_w l $segment_l nx $filter_segs]
+set res_load   [device sky130_fd_pr__res_high_po_0p35 w $res_w l $load_res_l nx 2]
+set segment_pitch 0.83
+lassign [half_size $res_filter] filter_half_w filter_half_h
+lassign [half_size $res_load] load_half_w load_half_h
+
+set under {OUTP}
+foreach side {N P} {
+    foreach section {1 2 3 4} {lappend under S$side$section G$side$section}
+}
+lassign [band rb [expr {$wb_top + $row_gap}] $filter_half_h $under {OUTN}] rb_y rb_top
+
+# pad centre and the metal1 strip over the pad contacts, from the body end
+set pad_near  [expr {$segment_l / 2.0 - 0.0525}]
+set pad_far   [expr {$segment_l / 2.0 + 2.0525}]
+set pad_mid   [expr {($pad_near + $pad_far) / 2.0}]
+set x $rows_x0
+foreach side {N P} {
+    foreach section {1 2 3 4} {
+        set x [expr {$x + $filter_half_w}]
+        place $res_filter $x $rb_y RF$side$section
+        set first [expr {$x - ($filter_segs - 1) / 2.0 * $segment_pitch}]
+        for {set segment 0} {$segment < $filter_segs - 1} {incr segment} {
+            set sx [expr {$first + $segment * $segment_pitch}]
+            set sign [expr {$segment % 2 == 0 ? 1 : -1}]
+            rect metal1 [expr {$sx - 0.125}] [expr {$rb_y + $sign * $pad_near}] \
+                        [expr {$sx + $segment_pitch + 0.125}] [expr {$rb_y + $sign * $pad_far}]
+        }
+        drop rb_u/S$side$section $first [expr {$rb_y - $pad_mid}]
+        drop rb_u/G$side$section [expr {$first + ($filter_segs - 1) * $segment_pitch}] [expr {$rb_y - $pad_mid}]
+        set x [expr {$x + $filter_half_w}]
+    }
+}
+
+set load_near [expr {$load_res_l / 2.0 - 0.0525}]
+set load_far  [expr {$load_res_l / 2.0 + 2.0525}]
+set load_mid  [expr {($load_near + $load_far) / 2.0}]
+set x [expr {$x + $load_half_w + 1.0}]
+set load_y [expr {$rb_y + $filter_half_h - $load_half_h}]
+place $res_load $x $load_y RL
+foreach sx [list [expr {$x - $segment_pitch / 2.0}] [expr {$x + $segment_pitch / 2.0}]] {
+    drop rb_u/OUTP $sx [expr {$load_y - $load_mid}]
+    drop rb_o/OUTN $sx [expr {$load_y + $load_mid}]
+}
+set res_right [expr {$x + $load_half_w}]
+
+# ---------------------------------------------------------------------------
+# Coupling capacitors
+# ---------------------------------------------------------------------------
+# PMOS gate MIMs in the top row, NMOS gate MIMs under them shifted right, so
+# the PMOS gate spine passes on the left of the NMOS MIM
+set mim_n   [device sky130_fd_pr__cap_mim_m3_1 w $coupling_n l $coupling_n]
+set mim_p   [device sky130_fd_pr__cap_mim_m3_1 w $coupling_p l $coupling_p]
+set mim_f   [device sky130_fd_pr__cap_mim_m3_1 w $filter_cap l $filter_cap]
+set mim_out [device sky130_fd_pr__cap_mim_m3_1 w $out_cap l $out_cap]
+
+# bottom plate half sizes and the top plate centre offset of the generator
+proc plate_half_x {side} {return [expr {$side / 2.0 + 0.93}]}
+proc plate_half_y {side} {return [expr {$side / 2.0 + 0.2}]}
+set top_offset -0.73
+
+set column_pitch 24.0
+proc column_x {section} {
+    global column_pitch
+    return [expr {12.0 + ($section - 1) * $column_pitch}]
+}
+set n_shift  3.0
+set n_mim_y  [expr {$rb_top + 2.5 + [plate_half_y $coupling_n]}]
+set p_mim_y  [expr {$n_mim_y + [plate_half_y $coupling_n] + 1.5 + [plate_half_y $coupling_p]}]
+set gate_spines {}
+foreach section {1 2 3 4} {
+    set px [column_x $section]
+    set nx [expr {$px + $n_shift}]
+    place $mim_p $px $p_mim_y CP$section
+    place $mim_n $nx $n_mim_y CN$section
+
+    # top plates joined up the middle on metal4
+    vwire metal4 [expr {$nx + $top_offset}] $n_mim_y $p_mim_y 0.6
+    port_label C$section metal4 [expr {$px + $top_offset}] $p_mim_y
+
+    dict set gate_spines GP$section [list [expr {$px - 8.5}] \
+        [expr {$p_mim_y - [plate_half_y $coupling_p] + 0.5}] pb_o/GP$section rb_u/GP$section]
+    dict set gate_spines GN$section [list $px \
+        [expr {$n_mim_y - [plate_half_y $coupling_n] + 0.5}] nb_o/GN$section rb_u/GN$section]
+}
+dict for {net entry} $gate_spines {
+    lassign $entry x top_y low high
+    spine $x [list $low $high] [list $top_y]
+}
+
+# ---------------------------------------------------------------------------
+# Right-hand column: output and filter node capacitors
+# ---------------------------------------------------------------------------
+set right_x0 101.5
+set spine_outp $right_x0
+set spine_outn [expr {$right_x0 + 1.0}]
+set spine_vss  [expr {$right_x0 + 2.0}]
+set out_x [expr {$right_x0 + 4.5 + [plate_half_x $out_cap]}]
+
+# filter node MIMs, a column a side, their top plates out to the left
+set filter_y0 [expr {[bus_y rb_u/OUTP] + 3.0}]
+set filter_pitch [expr {2 * [plate_half_y $filter_cap] + 1.5}]
+set x [expr {$right_x0 + 4.5}]
+foreach side {N P} {
+    set spines {}
+    foreach section {1 2 3 4} {
+        lappend spines [list S$side$section $x]
+        set x [expr {$x + 1.0}]
+    }
+    set fx [expr {$x + 0.8 + [plate_half_x $filter_cap]}]
+    set y $filter_y0
+    foreach entry $spines {
+        lassign $entry net sx
+        place $mim_f $fx $y CF$net
+        hwire metal4 $y $sx [expr {$fx + $top_offset}] 0.6
+        via via3 $sx $y
+        spine $sx [list hb_u/$net wb_u/$net rb_u/$net] [list $y]
+        set top_y $y
+        set y [expr {$y + $filter_pitch}]
+    }
+    spine $fx [list hb_u/VG$side wb_u/VG$side {*}[expr {$side eq "N" ? "sb_o/VGN" : ""}]] [list $top_y]
+    set vg_x($side) $fx
+    set vg_y($side) $top_y
+    set x [expr {$fx + [plate_half_x $filter_cap] + 1.0}]
+}
+
+# output MIMs above the filter columns, bottom plates to VSS on the left
+set out_y1 [expr {$top_y + [plate_half_y $filter_cap] + 2.0 + [plate_half_y $out_cap]}]
+set out_y2 [expr {$out_y1 + 2 * [plate_half_y $out_cap] + 1.5}]
+place $mim_out $out_x $out_y1 COUTP
+place $mim_out $out_x $out_y2 COUTN
+foreach y [list $out_y1 $out_y2] {
+    hwire metal3 [expr {$y - 4.0}] $spine_vss [expr {$out_x - [plate_half_x $out_cap] + 0.3}] 0.8
+}
+hwire metal4 [expr {$out_y1 + 3.0}] $spine_outp [expr {$out_x + $top_offset}] 0.6
+via via3 $spine_outp [expr {$out_y1 + 3.0}]
+hwire metal4 [expr {$out_y2 + 3.0}] $spine_outn [expr {$out_x + $top_offset}] 0.6
+via via3 $spine_outn [expr {$out_y2 + 3.0}]
+
+spine $spine_outp {nb_u/OUTP nb_o/OUTP pb_u/OUTP pb_o/OUTP rb_u/OUTP} [list [expr {$out_y1 + 3.0}]]
+spine $spine_outn {nb_u/OUTN nb_o/OUTN pb_u/OUTN pb_o/OUTN rb_o/OUTN} [list [expr {$out_y2 + 3.0}]]
+spine $spine_vss  {nb_u/VSS sb_u/VSS} [list [expr {$out_y2 - 4.0}]]
+
+# ---------------------------------------------------------------------------
+# Local spines between the rows
+# ---------------------------------------------------------------------------
+set x 86.5
+foreach entry {
+    {FP       {nb_u/FP sb_u/FP}}
+    {FN       {nb_u/FN sb_u/FN}}
+    {SETTLE   {nb_o/SETTLE pb_o/SETTLE}}
+    {SETTLEB  {nb_u/SETTLEB pb_u/SETTLEB wb_o/SETTLEB}}
+    {XN1 {hb_u/XN1 hb_o/XN1}} {XN2 {hb_u/XN2 hb_o/XN2}}
+    {XN3 {hb_u/XN3 hb_o/XN3}} {XN4 {hb_u/XN4 hb_o/XN4}}
+    {XP1 {hb_u/XP1 hb_o/XP1}} {XP2 {hb_u/XP2 hb_o/XP2}}
+    {XP3 {hb_u/XP3 hb_o/XP3}} {XP4 {hb_u/XP4 hb_o/XP4}}
+} {
+    lassign $entry net keys
+    spine $x $keys
+    set spine_x($net) $x
+    set x [expr {$x + 1.0}]
+}
+
+# ---------------------------------------------------------------------------
+# Buses
+# ---------------------------------------------------------------------------
+dict for {key entry} $buses {
+    lassign $entry y xs
+    if {[llength $xs] < 2} {
+        puts "transconductor bus $key has [llength $xs] contact"
+        continue
+    }
+    hwire metal2 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.1}]
+}
+
+foreach cut $cuts {paint_cut {*}$cut}
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+port_label VDD    metal2 $rows_x0 [bus_y pb_u/VDD]
+port_label VSS    metal2 $rows_x0 [bus_y nb_u/VSS]
+port_label VGN    metal3 $vg_x(N) [expr {$vg_y(N) - 3.0}]
+port_label VGP    metal3 $vg_x(P) [expr {$vg_y(P) - 3.0}]
+port_label SETTLE metal3 $spine_x(SETTLE) [bus_y nb_o/SETTLE]
+port_label OUTP   metal3 $spine_outp [bus_y rb_u/OUTP]
+port_label OUTN   metal3 $spine_outn [bus_y rb_o/OUTN]
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+select top cell
+puts "transconductor bbox [box values]"
+drc check
+drc catchup
+puts "transconductor drc [llength [drc listall why]]"
+writeall force
+gds write transconductor.gds
+quit -noprompt
