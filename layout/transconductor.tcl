@@ -7,15 +7,16 @@
 # ---------------------------------------------------------------------------
 # Device sizes (as in xschem/transconductor.sch)
 # ---------------------------------------------------------------------------
-set pair_n_w      5       ;# pair nfet_01v8_lvt, drawn as two halves
+set pair_n_w      5       ;# pair nfet_01v8_lvt, one finger
 set pair_n_l      0.25
 set pair_p_w      18      ;# pair pfet_01v8_lvt, nf 2 drawn as two halves
 set pair_p_l      0.35
-set diode_p_w     1.5     ;# diode load pfet_01v8_lvt
+set diode_p_w     1.5     ;# diode load pfet_01v8_lvt, one finger
 set diode_p_l     0.35
 set diode_n_w     0.42    ;# diode load nfet_01v8_lvt
 set diode_n_l     0.25
-set sink_w        20      ;# load sink nfet_01v8, drawn as two halves
+set sink_w        20      ;# load sink nfet_01v8
+set sink_nf       4
 set sink_l        0.15
 set pseudo_w      0.42    ;# pseudo-resistor half, pfet_01v8
 set pseudo_l      1
@@ -271,27 +272,32 @@ set row_space 3.0
 # ---------------------------------------------------------------------------
 # NMOS band: pairs, diode loads, SETTLE inverter
 # ---------------------------------------------------------------------------
-# pairs in common centroid 1 2 3 4 4 3 2 1 with a dummy at each end
-set order {0 1 2 3 4 4 3 2 1 0}
+# Every unit keeps the schematic's finger width, because the models bin on
+# it. The PMOS pairs have two fingers each and sit as 1 2 3 4 4 3 2 1, the
+# one-finger NMOS pairs as 1 3 4 2, which still centres OUTP on OUTN.
 set out_net {1 OUTP 2 OUTP 3 OUTN 4 OUTN}
-set pair_n_half [expr {$pair_n_w / 2.0}]
 set pair_p_half [expr {$pair_p_w / 2.0}]
 set plan_n {}
 set plan_p {}
-foreach section $order {
+foreach section {0 1 3 4 2 0} {
     if {$section == 0} {
         lappend plan_n {{VSS VSS} {}}
-        lappend plan_p {{VDD VDD} {}}
     } else {
         lappend plan_n [list [list VSS [dict get $out_net $section]] GN$section]
+    }
+}
+foreach section {0 1 2 3 4 4 3 2 1 0} {
+    if {$section == 0} {
+        lappend plan_p {{VDD VDD} {}}
+    } else {
         lappend plan_p [list [list VDD [dict get $out_net $section]] GP$section]
     }
 }
 
-set half [row_half $nfet_lvt $pair_n_half $pair_n_l 1]
+set half [row_half $nfet_lvt $pair_n_w $pair_n_l 1]
 lassign [band nb 2.0 $half {VSS OUTP OUTN FP FN SETTLEB} {GN1 GN2 GN3 GN4 OUTP OUTN SETTLE}] nb_y nb_top
-set x [draw_row nb PN $nfet_lvt $pair_n_half $pair_n_l 1 $rows_x0 $nb_y $plan_n VSS]
-# The 0.42 um NMOS diodes are at the minimum width, so they sit side by side.
+set x [draw_row nb PN $nfet_lvt $pair_n_w $pair_n_l 1 $rows_x0 $nb_y $plan_n VSS]
+# The diodes have one finger each, so they sit side by side.
 set plan {{{VSS VSS} {}} {{FP OUTP} OUTP} {{FN OUTN} OUTN} {{VSS VSS} {}}}
 set x [draw_row nb DN $nfet_lvt $diode_n_w $diode_n_l 1 [expr {$x + $row_space}] $nb_y $plan VSS]
 set x [draw_row nb IN $nfet $inv_w $inv_l 1 [expr {$x + $row_space}] $nb_y {{{VSS SETTLEB} SETTLE}} VSS]
@@ -300,12 +306,13 @@ set x [draw_row nb IN $nfet $inv_w $inv_l 1 [expr {$x + $row_space}] $nb_y {{{VS
 # Sink band, A B B A between dummies
 # ---------------------------------------------------------------------------
 # Two-finger units leave the second gate contact at the bottom, so every
-# unit is one finger of half the sink width.
-set sink_finger  [expr {$sink_w / 2.0}]
+# unit is one finger, A B B A A B B A.
+set sink_finger  [expr {double($sink_w) / $sink_nf}]
 set half [row_half $nfet $sink_finger $sink_l 1]
 lassign [band sb [expr {$nb_top + $row_gap}] $half {VSS FP FN} {VGN}] sb_y sb_top
-set plan [list {{VSS VSS} {}} {{VSS FP} VGN} {{VSS FN} VGN} \
-               {{VSS FN} VGN} {{VSS FP} VGN} {{VSS VSS} {}}]
+set plan {{{VSS VSS} {}}}
+foreach net {FP FN FN FP FP FN FN FP} {lappend plan [list [list VSS $net] VGN]}
+lappend plan {{VSS VSS} {}}
 draw_row sb SK $nfet $sink_finger $sink_l 1 $rows_x0 $sb_y $plan VSS
 
 # ---------------------------------------------------------------------------
@@ -314,10 +321,8 @@ draw_row sb SK $nfet $sink_finger $sink_l 1 $rows_x0 $sb_y $plan VSS
 set half [row_half $pfet_lvt $pair_p_half $pair_p_l 1]
 lassign [band pb [expr {$sb_top + $row_gap + 1.0}] $half {VDD OUTP OUTN SETTLEB} {GP1 GP2 GP3 GP4 OUTP OUTN SETTLE}] pb_y pb_top
 set x [draw_row pb PP $pfet_lvt $pair_p_half $pair_p_l 1 $rows_x0 $pb_y $plan_p VDD]
-set diode_p_half [expr {$diode_p_w / 2.0}]
-set plan {{{VDD VDD} {}} {{VDD OUTP} OUTP} {{VDD OUTN} OUTN} \
-          {{VDD OUTN} OUTN} {{VDD OUTP} OUTP} {{VDD VDD} {}}}
-set x [draw_row pb DP $pfet_lvt $diode_p_half $diode_p_l 1 [expr {$x + $row_space}] $pb_y $plan VDD]
+set plan {{{VDD VDD} {}} {{VDD OUTP} OUTP} {{VDD OUTN} OUTN} {{VDD VDD} {}}}
+set x [draw_row pb DP $pfet_lvt $diode_p_w $diode_p_l 1 [expr {$x + $row_space}] $pb_y $plan VDD]
 set x [draw_row pb IP $pfet $inv_w $inv_l 1 [expr {$x + $row_space}] $pb_y {{{VDD SETTLEB} SETTLE}} VDD]
 
 # ---------------------------------------------------------------------------
