@@ -793,3 +793,83 @@ diode, about +-43 mV. conversion_gain over the ten samples at tt then read 18.53
 19.24 dB (signoff sim, extracted mixer core, schematic elsewhere). The window still
 departs from the plan's 5 mV and can stick where the loop's error is large (design
 review case W1).
+
+6.5 Crossings on the present core
+---------------------------------
+
+`make crossings` was run again after the 80/0.18 core, the search, the larger loop
+amplifier and the wider SETTLE window went in (extracted mixer core, schematic
+elsewhere). The conversion_gain bench there also ran its ten mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - lo_loop margin
+     - load_loop margin and error
+     - Bias error, 10 us ramp (1 us ramp)
+     - Ready, EN low current
+     - Gain at 1.26 V and 1.44 V, lowest of ten samples
+   * - ss -20 C, 1.26 V, low R and C
+     - 81.2 deg
+     - 57.1 deg, +10.7 mV
+     - 0.28 % (2.22 %)
+     - 1.91 us, 0.00014 uA
+     - 19.06 dB, 19.78 dB, 17.70 dB
+   * - ff 85 C, 1.26 V, high R and C
+     - 96.8 deg
+     - 66.3 deg, +24.4 mV
+     - 0.47 % (0.47 %)
+     - 1.61 us, 0.070 uA
+     - 15.68 dB, 16.78 dB, 14.80 dB
+   * - ss 85 C, 1.44 V, high R and C
+     - 91.0 deg
+     - 60.9 deg, +14.8 mV
+     - 0.38 % (0.81 %)
+     - not run
+     - not run
+
+The gain at ff 85 C, 1.26 V with high R and C, 1.36 dB in note 6.1, now reads 15.68 dB,
+and no mismatch sample at the two crossings held SETTLE. The enable and conversion_gain
+benches at ss 85 C and 1.44 V were stopped unfinished to leave the machine to the CI run.
+
+10. Layout of the transconductor
+================================
+
+layout/transconductor.tcl draws the block with the kit's generators. The PMOS pairs are
+two 9 um fingers each (dummy 1 2 3 4 4 3 2 1 dummy), the NMOS pairs one 5 um finger each
+(dummy 1 3 4 2 dummy, so the OUTP and OUTN centroids coincide but each pair is not a
+full common centroid), the sinks dummy A B B A A B B A dummy, and the diode loads single
+fingers side by side. Each filter resistor is eight straight 26.6 um segments joined on
+metal1. The block measures 128.8 x 161.3 um, 20770 um2, with zero DRC errors and an LVS
+match (signoff run of signoff/transconductor.toml).
+
+10.1 Failures on the way
+------------------------
+
+Splitting the devices into half-width fingers passed LVS, which ignores the finger count,
+but moved OUTP by +62 mV (0.667 V against 0.605 V), because the models bin on finger
+width. Every unit now keeps the schematic's finger width, and OUTP reads 0.602 V. A .mag
+left by an earlier run was loaded and drawn over, so the script deletes it first. Gate
+contact bars drawn at a fixed height broke metal1 spacing on devices whose diffusion is
+off-centre, so the script reads each contact from the generated cell. A spine passing
+1.0 um from an output MIM broke the 1.34 um MIM spacing.
+
+10.2 Pair input capacitance
+---------------------------
+
+bench/transconductor_cin.sp reads the load that each pair puts on its section node. The
+extracted block gives 87.5 fF, 95.0 fF, 103.8 fF and 113.5 fF at tt against 45 fF on the
+schematic, because every gate carries 15 fF to 19 fF to VSS and about 5 fF to its
+neighbours along long metal3 spines from the coupling MIMs. Together with the 105 fF of
+the drawn core this is over the 0.2 pF section budget, so the row stays pending and the
+floor plan must put each pair under its own coupling MIMs.
+
+10.3 Extracted transconductor in the top benches
+------------------------------------------------
+
+The steady-state search reads the pair bias devices by their schematic instance names,
+which the flat extraction renumbers, so conversion_gain gives no value with the extracted
+transconductor. The top configuration keeps the transconductor's schematic until the
+search finds its devices by their nets. The 20 fF OUTP and OUTN wire estimates moved from
+the transconductor schematic, where LVS refuses them, to the top level.
