@@ -305,7 +305,29 @@ within 0.63 % 2 us after the ramp ends at all four corners.
 8. Area
 =======
 
-No block is laid out yet, so the area is not available.
+The mixer core and the transconductor are drawn. The table gives their bounding boxes
+from the signoff runs of their own configurations. The LO buffer, the IF buffer and the
+bias are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Width
+     - Height
+     - Area
+   * - mixer_core
+     - 108.0 um
+     - 98.4 um
+     - 10630 um2
+   * - transconductor
+     - 128.8 um
+     - 161.3 um
+     - 20770 um2
+
+.. image:: mixer_core_layout.png
+
+.. image:: transconductor_layout.png
 
 9. Simulation time
 ==================
