@@ -22,24 +22,30 @@ below VDD by moving the load gate bias VBP.
 
 ## Results
 
-The table gives the figures of the last sign-off run, `signoff run signoff/pictrio.toml` in a clean-clone `.ci/run`,
-at the typical corner (tt, 1.35 V, 27 C) unless a row names a corner. Every figure comes from the schematic: no block
-is laid out yet, so nothing here is extracted. The corners and the open rows are in
-doc/datasheet.rst and signoff/pending.
+The table gives the figures of a clean-clone `.ci/run` at commit 2ba7f55 (the circuits of this landing; later commits change
+documents and the pending list only), from
+`signoff run signoff/pictrio.toml`, at the typical corner (tt, 1.35 V, 27 C) unless a row names a corner. The
+mixer core is its extracted layout (capacitance only); the transconductor, LO buffer, IF buffer and bias are
+schematics. The corners and the open rows are in doc/datasheet.rst, doc/design_notes.rst and signoff/pending.
 
-| Figure | Limit | Schematic |
+| Figure | Limit | Figure (extracted core, other blocks schematic) |
 |---|---|---|
-| Conversion gain | at least 13 dB | 16.39 dB |
-| Conversion gain, worst corner and supply end | at least 10 dB (extracted) | 11.41 dB at ff_hot and 1.26 V, met on the schematic |
-| SSB noise figure (estimate from 16 frozen LO phases) | at most 15 dB (extracted) | 12.15 dB at tt, 18.80 dB at ff_hot, not met |
-| Power | at most 13 mW | 9.14 mW |
-| IF offset, 3 sigma of 30 mismatch samples | at most 20 mV | 6.26 mV |
-| Bias error 2 us after a 10 us supply ramp, worst corner | at most 2 % | 0.93 % |
+| Conversion gain | at least 13 dB | 19.02 dB |
+| Conversion gain, worst corner and supply end | at least 10 dB (extracted) | 14.00 dB at ff_hot and 1.26 V (up to 21.71 dB at ss_cold and 1.44 V) |
+| Conversion gain over 10 mismatch samples (stretch) | at least 13 dB | 18.53 dB lowest |
+| SSB noise figure (estimate from 16 frozen LO phases) | at most 15 dB (extracted) | 12.02 dB at tt, 15.25 dB at ss_hot, not met (pending) |
+| Power | at most 13 mW | 9.07 mW |
+| IF offset, 3 sigma of 30 mismatch samples | at most 20 mV | 5.20 mV |
+| Bias error 2 us after a 10 us supply ramp, worst corner | at most 2 % | 1.08 % at ss_cold |
 | LO buffer loop phase margin, worst corner | at least 45 deg | 84.0 deg |
-| Load loop phase margin with the LO running, worst corner | at least 45 deg | 81.7 deg |
+| Load loop phase margin with the LO running, worst corner | at least 45 deg | 61.0 deg |
 | Supply current with EN low | at most 1 uA | 0.0009 uA |
-| Ready time after EN rises with the LO running | at most 3 us | 3.41 us, not met |
+| Ready time after EN rises with the LO running | at most 3 us | 1.61 us (4.41 us at ss_hot, printed only) |
 | IIP3 | at least -8 dBm (model) | not built yet |
+
+The drawn blocks each have their own configuration: mixer_core (10630 um2, 108.0 x 98.4 um) ends in SIGNOFF
+PASS, with its largest section node at 105 fF against 200 fF, and the transconductor (20770 um2,
+128.8 x 161.3 um) in SIGNOFF OPEN, because its pairs load each section node with 101 fF to 121 fF against 50 fF.
 
 ## Set-up
 
