@@ -873,3 +873,15 @@ which the flat extraction renumbers, so conversion_gain gives no value with the 
 transconductor. The top configuration keeps the transconductor's schematic until the
 search finds its devices by their nets. The 20 fF OUTP and OUTN wire estimates moved from
 the transconductor schematic, where LVS refuses them, to the top level.
+
+11. Noise after the merges
+==========================
+
+The clean-clone CI run with the extracted mixer core, the searched gate start and the
+filter-node capacitors read the noise estimate at 12.02 dB at tt, 13.93 dB at ss -20 C,
+15.25 dB at ss 85 C and 14.87 dB at ff 85 C, about 2 dB above the figures of note 8.2
+(9.53 dB to 13.12 dB, schematic core, before the search and the capacitors). The noise row
+is missed at ss 85 C and listed again. The cause is not yet separated. One candidate is
+the 20 fF capacitor from each filter node to VGN or VGP (note 7.3), which couples the
+bias lines' noise to the pair gates around the pseudo-resistors, and which the frozen LO
+instants do not cancel between OUTP and OUTN.
