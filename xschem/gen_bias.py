@@ -115,8 +115,8 @@ def build(params):
     # pole, so VBP needs no capacitor. Mirror ratios use equal finger widths,
     # because the narrow-width shift of a 2 um finger against a 4 um one
     # alone offsets SECM by 20 mV. The devices are sized for about 5 mV sigma of
-    # input offset, because the settle window on SECM - SREF is only +- 27 mV
-    # and an offset outside it holds SETTLE high with the IF shorted. The 4/1
+    # input offset, because an offset outside the settle window on SECM - SREF
+    # (about +-43 mV) holds SETTLE high with the IF shorted. The 4/1
     # mirrors gave 14 mV. Larger mirrors cost phase margin at their gates.
     group("load loop amplifier", [
         ("MLT", "nfet_01v8_lvt", p["wline"], 1, 1, "amp_tail", "nbias", "vssa", "VSS", "tail, 4.4 uA, a copy of the nbias diode"),
