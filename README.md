@@ -72,7 +72,7 @@ The plots in doc/ are drawn by doc/plot_waveforms.py, which also needs matplotli
 |---|---|
 | xschem | the five leaf schematics and symbols, two of them typed out by the gen_*.py scripts beside them |
 | spice | pictrio.spice, the hand-written top level |
-| layout | one Magic Tcl script a drawn block, and plot.py for the layout pictures |
+| layout | one Magic Tcl script a drawn block, draw.tcl with the drawing procedures they share, and plot.py for the layout pictures |
 | bench | one ngspice deck a bench, the load-loop start and the coupled-gate search that the gain, noise and offset decks include, and crossings.toml |
 | measure | tone amplitude, conversion gain and noise figure code called by the benches |
 | signoff | the sign-off configurations (the whole IP, and one a drawn block), the locked limits copy and the pending list |
