@@ -885,3 +885,10 @@ is missed at ss 85 C and listed again. The cause is not yet separated. One candi
 the 20 fF capacitor from each filter node to VGN or VGP (note 7.3), which couples the
 bias lines' noise to the pair gates around the pseudo-resistors, and which the frozen LO
 instants do not cancel between OUTP and OUTN.
+
+The same run put the lowest section node at 0.316 V to 0.535 V over the corners and
+supply ends, above the saturation voltage plus 0.1 V of note 8.2 (0.195 V to 0.290 V), so
+the section-node finding is closed. It also read gate_error_mv up to 82.8 mV at ss -20 C
+and 1.26 V, against 20.6 mV before the core change: the gates in the measured window sit
+far from their searched state, and this start is not yet trusted (pending
+gate_window_error).
