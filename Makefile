@@ -11,7 +11,7 @@ PYTHON   ?= python3
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := mixer_core transconductor
 
-.PHONY: all netlists layout sim ramp_1ms crossings check test signoff clean
+.PHONY: all netlists layout sim ramp_1ms crossings gain_mismatch ready_corners check test signoff clean
 
 all: netlists layout
 
@@ -58,6 +58,20 @@ crossings: netlists
 			echo "== $$corner $$bench (exit $$?)"; grep -E '^(row|$$bench )' build/crossings/$$corner.$$bench.log; \
 		done; \
 	done
+
+# ten mismatch samples of the gain at tt, and ready at every corner, too
+# long for CI; each prints its rows into build/long_runs/BENCH.log
+gain_mismatch: netlists layout
+	@mkdir -p build/long_runs
+	signoff sim bench/long_runs.toml conversion_gain --corner tt \
+		--out build/long_runs/conversion_gain > build/long_runs/conversion_gain.log 2>&1; \
+		status=$$?; cat build/long_runs/conversion_gain.log; exit $$status
+
+ready_corners: netlists layout
+	@mkdir -p build/long_runs
+	signoff sim bench/long_runs.toml enable \
+		--out build/long_runs/enable > build/long_runs/enable.log 2>&1; \
+		status=$$?; cat build/long_runs/enable.log; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -46,6 +46,7 @@ cln  ifn 0 1p
 set num_threads=1
 set search_count = 10
 
+.include bench/search_devices.ctl
 .include bench/steady_state_bias.ctl
 .include bench/loop_start.ctl
 .include bench/steady_state.ctl

@@ -11,6 +11,11 @@
 * EN rises at 0.5 us in 5 ns when enabled, or is high from the start for
 * the operating point; the LO runs when alo is set
 .param enabled=0 held=0 alo=0
+
+* rising=0 runs only the EN-low part, which is cheap enough for every
+* corner; the EN-rising run carries the LO and runs where a row asks for it
+.param rising=1
+vmode mode 0 {rising}
 vdd  vdd 0 {vdd}
 ven  ens 0 pwl(0 {vdd*held} 0.5u {vdd*held} 0.505u {vdd*(enabled+held)})
 ren  ens en 1k
@@ -38,10 +43,14 @@ cln  ifn 0 1p
 set num_threads=1
 
 * EN low, LO idle: supply current from a transient
-tran 1n 2u 0 10n
-meas tran idle avg i(vdd) from=1u to=2u
-let off_current_ua = -idle*1e6
-print off_current_ua
+if @vmode[dc] lt 0.5
+  tran 1n 2u 0 10n
+  meas tran idle avg i(vdd) from=1u to=2u
+  let off_current_ua = -idle*1e6
+  let sim_time_ns = 2u*1e9
+  print off_current_ua sim_time_ns
+  quit
+end
 
 * final values with EN high
 alterparam held=1
@@ -101,7 +110,7 @@ end
 let late_settle = settle_late gt half/10
 let ready = late_settle*5u + (1 - late_settle)*ready
 let ready_us = (ready - 0.5u)*1e6
-let sim_time_ns = (2u + 5u)*1e9
+let sim_time_ns = 5u*1e9
 print ready_us
 print settle_us sim_time_ns
 .endc

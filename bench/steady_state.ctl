@@ -8,21 +8,18 @@
 * models give them) averages to zero over whole LO periods. Charge currents
 * are left out on purpose: the section nodes and the load loop still settle
 * at several mV/us, and the coupling capacitors carry that drift as nA,
-* where the bias network carries fA. Device names are the schematic's.
+* where the bias network carries fA. search_devices.ctl names the devices
+* (leg_a_dev, leg_a_model, leg_a_junction and the same for leg b).
 
 * held nodes, gate side or not, and the two legs of the bias network at
-* each: the far node, the device, its model and its drain junction sign
+* each: the far node and the sign of its junction current
 set held_tag    = ( sn1 xn1 sn2 xn2 sn3 xn3 sn4 xn4 sp1 xp1 sp2 xp2 sp3 xp3 sp4 xp4 gfp xfp gfn xfn )
 set held_node   = ( xdut.xgm.sn1 xdut.xgm.xn1 xdut.xgm.sn2 xdut.xgm.xn2 xdut.xgm.sn3 xdut.xgm.xn3 xdut.xgm.sn4 xdut.xgm.xn4 xdut.xgm.sp1 xdut.xgm.xp1 xdut.xgm.sp2 xdut.xgm.xp2 xdut.xgm.sp3 xdut.xgm.xp3 xdut.xgm.sp4 xdut.xgm.xp4 xdut.xif.gfp xdut.xif.xfp xdut.xif.gfn xdut.xif.xfn )
 set held_gate   = ( xdut.xgm.gn1 xdut.xgm.xn1 xdut.xgm.gn2 xdut.xgm.xn2 xdut.xgm.gn3 xdut.xgm.xn3 xdut.xgm.gn4 xdut.xgm.xn4 xdut.xgm.gp1 xdut.xgm.xp1 xdut.xgm.gp2 xdut.xgm.xp2 xdut.xgm.gp3 xdut.xgm.xp3 xdut.xgm.gp4 xdut.xgm.xp4 xdut.xif.gfp xdut.xif.xfp xdut.xif.gfn xdut.xif.xfn )
 set held_bias   = ( xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vbg xdut.vbg xdut.vbg xdut.vbg )
 set leg_a_far   = ( xdut.xgm.xn1 xdut.xgm.sn1 xdut.xgm.xn2 xdut.xgm.sn2 xdut.xgm.xn3 xdut.xgm.sn3 xdut.xgm.xn4 xdut.xgm.sn4 xdut.xgm.xp1 xdut.xgm.sp1 xdut.xgm.xp2 xdut.xgm.sp2 xdut.xgm.xp3 xdut.xgm.sp3 xdut.xgm.xp4 xdut.xgm.sp4 xdut.xif.xfp xdut.xif.gfp xdut.xif.xfn xdut.xif.gfn )
-set leg_a_dev   = ( xdut.xgm.xm9 xdut.xgm.xm9 xdut.xgm.xm13 xdut.xgm.xm13 xdut.xgm.xm17 xdut.xgm.xm17 xdut.xgm.xm21 xdut.xgm.xm21 xdut.xgm.xm11 xdut.xgm.xm11 xdut.xgm.xm15 xdut.xgm.xm15 xdut.xgm.xm19 xdut.xgm.xm19 xdut.xgm.xm23 xdut.xgm.xm23 xdut.xif.xm1 xdut.xif.xm1 xdut.xif.xm3 xdut.xif.xm3 )
-set leg_a_model = ( msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8 )
 set leg_a_sign  = ( -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 -1 1 )
 set leg_b_far   = ( xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgn xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vgp xdut.vbg xdut.vbg xdut.vbg xdut.vbg )
-set leg_b_dev   = ( xdut.xgm.xm25 xdut.xgm.xm10 xdut.xgm.xm27 xdut.xgm.xm14 xdut.xgm.xm29 xdut.xgm.xm18 xdut.xgm.xm31 xdut.xgm.xm22 xdut.xgm.xm26 xdut.xgm.xm12 xdut.xgm.xm28 xdut.xgm.xm16 xdut.xgm.xm30 xdut.xgm.xm20 xdut.xgm.xm32 xdut.xgm.xm24 xdut.xif.xm5 xdut.xif.xm2 xdut.xif.xm6 xdut.xif.xm4 )
-set leg_b_model = ( msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 msky130_fd_pr__pfet_01v8_lvt msky130_fd_pr__pfet_01v8 )
 set leg_b_sign  = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 )
 set held_side   = ( 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 )
 set held_count = 20
@@ -42,10 +39,12 @@ let j = 1
 while j le $held_count
   set dev_a = $leg_a_dev[$&j]
   set model_a = $leg_a_model[$&j]
+  set junction_a = $leg_a_junction[$&j]
   set dev_b = $leg_b_dev[$&j]
   set model_b = $leg_b_model[$&j]
+  set junction_b = $leg_b_junction[$&j]
   save v($held_node[$&j]) v($held_gate[$&j])
-  save @m.{$dev_a}.{$model_a}[id] @m.{$dev_a}.{$model_a}[ibd] @m.{$dev_b}.{$model_b}[id] @m.{$dev_b}.{$model_b}[ibd]
+  save @m.{$dev_a}.{$model_a}[id] @m.{$dev_a}.{$model_a}[{$junction_a}] @m.{$dev_b}.{$model_b}[id] @m.{$dev_b}.{$model_b}[{$junction_b}]
   let j = j + 1
 end
 save v(xdut.vgn) v(xdut.vgp) v(xdut.vbg)
@@ -97,16 +96,18 @@ while searching
     set node = $held_node[$&j]
     set dev_a = $leg_a_dev[$&j]
     set model_a = $leg_a_model[$&j]
+    set junction_a = $leg_a_junction[$&j]
     set dev_b = $leg_b_dev[$&j]
     set model_b = $leg_b_model[$&j]
+    set junction_b = $leg_b_junction[$&j]
     let across = v($node) - v($leg_a_far[$&j])
-    let current = $leg_a_sign[$&j]*@m.{$dev_a}.{$model_a}[ibd] + abs(@m.{$dev_a}.{$model_a}[id])*((across gt 0) - (across lt 0))
+    let current = $leg_a_sign[$&j]*@m.{$dev_a}.{$model_a}[{$junction_a}] + abs(@m.{$dev_a}.{$model_a}[id])*((across gt 0) - (across lt 0))
     meas tran mean_current avg current from=$&wstart to=$&wend
     meas tran mean_across avg across from=$&wstart to=$&wend
     let leg_a[j-1] = mean_current
     let across_a[j-1] = mean_across
     let across = v($node) - v($leg_b_far[$&j])
-    let current = $leg_b_sign[$&j]*@m.{$dev_b}.{$model_b}[ibd] + abs(@m.{$dev_b}.{$model_b}[id])*((across gt 0) - (across lt 0))
+    let current = $leg_b_sign[$&j]*@m.{$dev_b}.{$model_b}[{$junction_b}] + abs(@m.{$dev_b}.{$model_b}[id])*((across gt 0) - (across lt 0))
     meas tran mean_current avg current from=$&wstart to=$&wend
     meas tran mean_across avg across from=$&wstart to=$&wend
     let leg_b[j-1] = mean_current

@@ -870,8 +870,13 @@ floor plan must put each pair under its own coupling MIMs.
 
 The steady-state search reads the pair bias devices by their schematic instance names,
 which the flat extraction renumbers, so conversion_gain gives no value with the extracted
-transconductor. The top configuration keeps the transconductor's schematic until the
-search finds its devices by their nets. The 20 fF OUTP and OUTN wire estimates moved from
+transconductor. measure/search_devices.py now finds each leg by the nets that it joins,
+in the netlist of the very run, and checks its bulk, and bench/search_devices.ctl loads
+the result before the search. On the schematic it names the same devices as before
+(steady_state at tt: gate_shift_mv 1.558, 10 iterations, signoff sim, extracted core),
+and on the extracted transconductor of the first floor plan it finds one device a leg.
+The top configuration keeps the transconductor's schematic until its floor plan meets
+the pair capacitance row. The 20 fF OUTP and OUTN wire estimates moved from
 the transconductor schematic, where LVS refuses them, to the top level.
 
 11. Noise after the merges
@@ -884,7 +889,11 @@ filter-node capacitors read the noise estimate at 12.02 dB at tt, 13.93 dB at ss
 is missed at ss 85 C and listed again. The cause is not yet separated. One candidate is
 the 20 fF capacitor from each filter node to VGN or VGP (note 7.3), which couples the
 bias lines' noise to the pair gates around the pseudo-resistors, and which the frozen LO
-instants do not cancel between OUTP and OUTN.
+instants do not cancel between OUTP and OUTN. A scratch copy with those eight capacitors
+removed read 11.86 dB at tt and 15.06 dB at ss 85 C (signoff sim, extracted core), so
+they account for 0.2 dB at most. In the CI run's frozen instants at ss 85 C, four of the
+sixteen (0, 1, 8 and 9, the LO edges) carry 5.8e-15 to 1.0e-14 V2/Hz at the IF against
+3e-16 to 3e-15 V2/Hz at the others, so the excess depends on the LO phase.
 
 The same run put the lowest section node at 0.316 V to 0.535 V over the corners and
 supply ends, above the saturation voltage plus 0.1 V of note 8.2 (0.195 V to 0.290 V), so
@@ -892,3 +901,22 @@ the section-node finding is closed. It also read gate_error_mv up to 82.8 mV at 
 and 1.26 V, against 20.6 mV before the core change: the gates in the measured window sit
 far from their searched state, and this start is not yet trusted (pending
 gate_window_error).
+
+12. CI time
+===========
+
+The clean-clone CI run at e34c46e took 2073 s on 8 cores, with the pictrio spec check
+alone at 1976 s. Its benches used about 86 core-minutes for conversion_gain (19 runs with
+the ten mismatch samples), 58 for offset, 45 for enable (four corners of the EN-rising
+run with the LO) and 14 for noise. Two printed rows left CI for make targets, whose
+results go into these notes:
+
+* gain_mismatch, ten fixed-seed samples of conversion_gain at tt (`make gain_mismatch`).
+  Its last result is 18.53 dB lowest, in that CI run.
+* ready_corners, EN rising with the LO at every corner (`make ready_corners`). The ready
+  row at tt stays in CI.
+
+The enable bench takes a parameter rising. With rising=0 it runs only the EN-low
+transient, about 40 s, and the off-current rows ask for it at every corner (0.0064 uA at
+ss 85 C, signoff sim). The EN-rising run now prints its own 5 us of simulated time.
+
