@@ -90,6 +90,19 @@ vhp3   hsp3   0 0
 rhp4   xdut.xgm.gp4   hnp4   1e16 noisy=0
 lhp4   hnp4   hsp4   1
 vhp4   hsp4   0 0
+
+* Slow nodes held too: a DC operating point would recompute SECM from the
+* instant's section nodes, and with it VBP and the SETTLE window, which
+* their filter capacitors hold in operation.
+rhst   xdut.settle    hnst   1e16 noisy=0
+lhst   hnst   hsst   1
+vhst   hsst   0 0
+rhsm   xdut.secm      hnsm   1e16 noisy=0
+lhsm   hnsm   hssm   1
+vhsm   hssm   0 0
+rhvp   xdut.vbp       hnvp   1e16 noisy=0
+lhvp   hnvp   hsvp   1
+vhvp   hsvp   0 0
 *@LOHOLD
 
 .include bench/loop_start.sp
@@ -132,6 +145,9 @@ alter vhp1 dc = v(xdut.xgm.gp1)
 alter vhp2 dc = v(xdut.xgm.gp2)
 alter vhp3 dc = v(xdut.xgm.gp3)
 alter vhp4 dc = v(xdut.xgm.gp4)
+alter vhst dc = v(xdut.settle)
+alter vhsm dc = v(xdut.secm)
+alter vhvp dc = v(xdut.vbp)
 tran 20p 700n 0 20p
 let simt = {$simplot}.simt + time[length(time)-1]
 set simplot = $curplot
@@ -146,7 +162,7 @@ wrdata tone.txt v(srcp) v(srcn) v(rfp) v(rfn) v(ifp) v(ifn)
 * frozen states
 alter cscp = 1.45n
 alter cscn = 1.45n
-foreach hold rhla rhlb rhga rhgb rhc1 rhc2 rhc3 rhc4 rhn1 rhn2 rhn3 rhn4 rhp1 rhp2 rhp3 rhp4
+foreach hold rhst rhsm rhvp rhla rhlb rhga rhgb rhc1 rhc2 rhc3 rhc4 rhn1 rhn2 rhn3 rhn4 rhp1 rhp2 rhp3 rhp4
   alter $hold = 1e-3
 end
 echo "instant onoise" > noise.txt
@@ -194,8 +210,14 @@ while k < 16
   alter vhp2 dc = $&sp2
   alter vhp3 dc = $&sp3
   alter vhp4 dc = $&sp4
+  meas tran sst find v(xdut.settle) at=$&instant
+  meas tran ssm find v(xdut.secm) at=$&instant
+  meas tran svp find v(xdut.vbp) at=$&instant
+  alter vhst dc = $&sst
+  alter vhsm dc = $&ssm
+  alter vhvp dc = $&svp
   *@LOSAMPLE
-  let held = vector(16)
+  let held = vector(19)
   let held[0] = sla
   let held[1] = slb
   let held[2] = sga
@@ -212,11 +234,14 @@ while k < 16
   let held[13] = sp2
   let held[14] = sp3
   let held[15] = sp4
+  let held[16] = sst
+  let held[17] = ssm
+  let held[18] = svp
   set heldplot = $curplot
 
   * frozen operating point, checked against the samples
   op
-  let got = vector(16)
+  let got = vector(19)
   let got[0] = v(xdut.loa)
   let got[1] = v(xdut.lob)
   let got[2] = v(xdut.xcore.gla)
@@ -233,6 +258,9 @@ while k < 16
   let got[13] = v(xdut.xgm.gp2)
   let got[14] = v(xdut.xgm.gp3)
   let got[15] = v(xdut.xgm.gp4)
+  let got[16] = v(xdut.settle)
+  let got[17] = v(xdut.secm)
+  let got[18] = v(xdut.vbp)
   let miss = vecmax(abs(got - {$heldplot}.held))
   let prior = $worst
   let worst = (miss gt prior)*miss + (miss le prior)*prior

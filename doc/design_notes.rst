@@ -902,6 +902,31 @@ and 1.26 V, against 20.6 mV before the core change: the gates in the measured wi
 far from their searched state, and this start is not yet trusted (pending
 gate_window_error).
 
+11.1 Slow nodes in the frozen states
+------------------------------------
+
+In each frozen operating point the SECM filter capacitor is open, so SECM followed the
+instant's own section mean rather than the mean over the LO cycle, and the SETTLE window
+in bias saw an error of up to several tens of millivolts. At ss 85 C SETTLE went high at
+about 10 of the 16 instants, closed the follower-gate settle switches and shorted part of
+the noise at the follower gates, so the estimate read low. The noise deck now holds
+SETTLE, SECM and VBP at their samples through 1 H inductors like the other held nodes,
+and includes them in the hold-miss check. With the extracted mixer core the estimate
+rose from 12.02 dB to 13.27 dB at tt, from 13.93 dB to 14.81 dB at ss -20 C and from
+15.25 dB to 16.00 dB at ss 85 C (signoff sim noise at each corner, schematic elsewhere).
+The schematic core gives 14.01 dB at ss 85 C on the corrected deck, so extraction costs
+about 2 dB there: the tone gain falls by 0.63 dB and the summed instant noise rises by
+1.43 dB, with the PMOS-gate LO swing down from 0.80 V to 0.74 V and VBP up from 0.256 V to
+0.304 V.
+
+Per-device .noise at the noisiest instants at ss 85 C (instants 1 and 9, scratch copies
+of the corrected deck) gives 88 % to 92 % of the output noise to the four RF devices,
+which share it equally, and about 8 % to the transconductor. These are the instants at
+which a section node falls through about 0.65 V with its PMOS load nearly cut off, so the
+node's 2 MHz impedance is set by the RF device's output resistance rather than by the
+load. The RF signal at the node is limited by Cn, so the signal does not grow with that
+impedance, and the average over instants is dominated by the few near cut-off.
+
 12. CI time
 ===========
 
