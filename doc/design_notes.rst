@@ -927,6 +927,73 @@ node's 2 MHz impedance is set by the RF device's output resistance rather than b
 load. The RF signal at the node is limited by Cn, so the signal does not grow with that
 impedance, and the average over instants is dominated by the few near cut-off.
 
+11.2 Attempts on the noise at ss 85 C
+-------------------------------------
+
+The noise row needs about 1 dB more at ss 85 C with the extracted core. The attempts
+below were run on the corrected deck of note 11.1 unless stated, each against the
+16.00 dB of the unchanged design (signoff sim noise --corner ss_hot, extracted core,
+schematic elsewhere). The source-referred gain and the mean instant noise are read from
+the same run's tone and noise files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Estimate
+     - Gain from the source
+     - Mean output noise
+   * - unchanged design
+     - 16.00 dB
+     - 17.41 dB
+     - 3.34e-15 V2/Hz
+   * - 1. filter-node capacitors removed (note 11, deck before note 11.1)
+     - 15.06 dB against 15.25 dB
+     -
+     -
+   * - 2. 4 kohm from each section node to VDD beside its load
+     - 15.74 dB
+     - 16.17 dB
+     - 2.36e-15 V2/Hz
+   * - 2. the same with 2 kohm
+     - 16.19 dB
+     - 14.94 dB
+     - 1.98e-15 V2/Hz
+   * - 3. load-loop drop smaller (RSREF 10 um)
+     - 16.06 dB
+     - 17.20 dB
+     - 3.23e-15 V2/Hz
+   * - 3. load-loop drop larger (RSREF 22 um)
+     - 15.99 dB
+     - 17.58 dB
+     - 3.46e-15 V2/Hz
+
+A fourth set changed the loads and the LO coupling on the schematic core (scratch
+netlists, corrected deck, against 14.01 dB for the unchanged schematic core): PMOS loads
+of 120/0.35 with doubled LO capacitors gave 13.67 dB but 14.36 mW at ff 85 C and 1.44 V,
+doubled LO capacitors alone gave 14.68 dB, and 90/0.35 loads with a 27 um by 27 um LO
+capacitor gave 14.01 dB.
+
+A fifth run measured the lever that extraction moved: the schematic core with its
+section-node wire estimate raised from 15 fF to 48 fF (about what the extracted core
+shows) gave 15.12 dB at ss 85 C against 14.01 dB, with a source-referred gain of
+18.11 dB. The section node capacitance alone accounts for about 1.1 dB of the 2 dB
+that extraction costs. A layout run with smaller LO capacitors in the drawn core gave
+the same figures as the unchanged core; its extracted netlist still showed the old
+capacitor size, so that run tested nothing and is not counted. Turning the RF and LO
+capacitors over, so that their metal3 bottom plates sit on the pin side rather than on
+the gate side, was not tried.
+
+The shunt resistor floors the section node's impedance at the near cut-off instants,
+which is where note 11.1 places the noise, but the output noise falls only about 0.3 dB
+faster than the square of the gain, because the same shunt dilutes the load's LO
+modulation. The drop moves gain and noise together. A stronger LO swing at the load
+gates makes the load cut off harder and raises the estimate. None of these changes buys
+the missing 1 dB without spending the gain or power margin, so the row stays listed with
+16.00 dB at ss 85 C as the design's figure. What is left is the cost of extraction
+(about 2 dB at ss 85 C, note 11.1): the section node capacitance and the gate wiring of
+the drawn core, which a tighter core floor plan would recover first.
+
 12. CI time
 ===========
 
