@@ -389,25 +389,60 @@ foreach net {FP3 FN3 FP4 FN4} {
 # ---------------------------------------------------------------------------
 # PMOS gate MIMs in the top row, NMOS gate MIMs under them shifted outwards
 # on the left and right pairs of columns, so every PMOS gate spine drops in
-# the gap on the side nearer the pair rows. The section nodes are the top
-# plates, and the gates the bottom plates.
-set mim_n   [device sky130_fd_pr__cap_mim_m3_1 w $coupling_n l $coupling_n]
-set mim_p   [device sky130_fd_pr__cap_mim_m3_1 w $coupling_p l $coupling_p]
+# the gap on the side nearer the pair rows. The coupling MIMs are the metal4
+# kind, whose bottom plate sits higher over the substrate: the section nodes
+# are the top plates on metal5 and the gates the bottom plates, with nothing
+# drawn under them.
+set mim_n   [device sky130_fd_pr__cap_mim_m3_2 w $coupling_n l $coupling_n]
+set mim_p   [device sky130_fd_pr__cap_mim_m3_2 w $coupling_p l $coupling_p]
+
+# The generator's bottom plate contact, a metal5 strip on a via4 row, is
+# erased with the plate beyond 0.4 um of the MIM, because the gate taps the
+# plate on metal4 and the strip only adds substrate load and coupling to the
+# next column's section node.
+proc trim_coupling {cell side} {
+    load $cell
+    set edge [expr {$side / 2.0 - 1.345 + 0.4}]
+    set half [expr {$side / 2.0 + 2.0}]
+    box [um $edge] [um -$half] [um [expr {$half + 2.0}]] [um $half]
+    erase metal4
+    erase via4
+    erase metal5
+    save $cell
+    load transconductor
+    select top cell
+    edit
+}
+trim_coupling $mim_n $coupling_n
+trim_coupling $mim_p $coupling_p
 set mim_f   [device sky130_fd_pr__cap_mim_m3_1 w $filter_cap l $filter_cap]
 set mim_out [device sky130_fd_pr__cap_mim_m3_1 w $out_cap l $out_cap]
 
-# bottom plate half sizes and the top plate centre offset of the generator
+# bottom plate half sizes and the top plate centre offset of the generators
 proc plate_half_x {side} {return [expr {$side / 2.0 + 0.93}]}
 proc plate_half_y {side} {return [expr {$side / 2.0 + 0.2}]}
 set top_offset -0.73
+proc coupling_half_y {side} {return [expr {$side / 2.0 + 0.4}]}
+set coupling_top_offset -1.345
 
-set column_pitch 24.0
+set column_pitch 22.5
 set n_shift      3.0
 set p_spine_in   8.5
 set n_tap_in     {6.0 4.0 4.0 6.0}
-set n_mim_y [expr {$pb_top + 2.5 + [plate_half_y $coupling_n]}]
-set p_mim_y [expr {$n_mim_y + [plate_half_y $coupling_n] + 1.5 + [plate_half_y $coupling_p]}]
-set stub_top [expr {$p_mim_y + [plate_half_y $coupling_p] + 2.0}]
+set tab_drop     0.7
+set n_mim_y [expr {$pb_top + 2.5 + [coupling_half_y $coupling_n]}]
+set p_mim_y [expr {$n_mim_y + [coupling_half_y $coupling_n] + 1.5 + [coupling_half_y $coupling_p]}]
+set stub_top [expr {$p_mim_y + [coupling_half_y $coupling_p] + 2.0}]
+
+# gate plate to its bus: a metal4 tab out of the plate, a via3 and a spine
+proc gate_tap {x plate_edge key} {
+    global tab_drop
+    set tab_y [expr {$plate_edge - $tab_drop}]
+    vwire metal4 $x [expr {$plate_edge + 0.2}] $tab_y 0.6
+    via via3 $x $tab_y
+    spine $x [list $key] [list $tab_y]
+}
+
 foreach section {1 2 3 4} {
     set px [expr {$center_x + ($section - 2.5) * $column_pitch}]
     set inward [expr {$section <= 2 ? 1 : -1}]
@@ -415,15 +450,15 @@ foreach section {1 2 3 4} {
     place $mim_p $px $p_mim_y CP$section
     place $mim_n $nx $n_mim_y CN$section
 
-    # top plates joined on metal4, and a short stub up to the block edge
-    vwire metal4 [expr {$nx + $top_offset}] $n_mim_y $p_mim_y 0.6
-    vwire metal4 [expr {$px + $top_offset}] $p_mim_y $stub_top 0.6
-    port_label C$section metal4 [expr {$px + $top_offset}] [expr {$stub_top - 0.2}]
+    # top plates joined on metal5, and a short stub up to the block edge
+    vwire metal5 [expr {$nx + $coupling_top_offset}] $n_mim_y $p_mim_y 1.6
+    vwire metal5 [expr {$px + $coupling_top_offset}] $p_mim_y $stub_top 1.6
+    port_label C$section metal5 [expr {$px + $coupling_top_offset}] [expr {$stub_top - 0.2}]
 
     set p_x [expr {$px + $inward * $p_spine_in}]
     set n_x [expr {$nx + $inward * [lindex $n_tap_in [expr {$section - 1}]]}]
-    spine $p_x [list pb_o/GP$section] [list [expr {$p_mim_y - [plate_half_y $coupling_p] + 0.5}]]
-    spine $n_x [list nb_o/GN$section] [list [expr {$n_mim_y - [plate_half_y $coupling_n] + 0.5}]]
+    gate_tap $p_x [expr {$p_mim_y - [coupling_half_y $coupling_p]}] pb_o/GP$section
+    gate_tap $n_x [expr {$n_mim_y - [coupling_half_y $coupling_n]}] nb_o/GN$section
 }
 
 # ---------------------------------------------------------------------------

@@ -22,28 +22,28 @@ C {iopin.sym} -560 -360 0 0 {name=p11 lab=OUTN}
 T {gate coupling} -200 -760 0 0 0.3 0.3 {}
 T {0.4 pF, over 10 times the 5/0.25 NMOS gate and its filter resistor end} -200 -730 0 0 0.2 0.2 {}
 T {0.8 pF, about 20 times the 18/0.35 PMOS gate, so the IF Miller load costs under 1 dB} -200 -710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -160 -620 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -160 -620 0 0 {name=C1 model=cap_mim_m3_2 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} -160 -650 0 0 {name=l1 lab=C1}
 C {lab_pin.sym} -160 -590 0 0 {name=l2 lab=GN1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -80 -620 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -80 -620 0 0 {name=C2 model=cap_mim_m3_2 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} -80 -650 0 0 {name=l3 lab=C1}
 C {lab_pin.sym} -80 -590 0 0 {name=l4 lab=GP1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -620 0 0 {name=C3 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 0 -620 0 0 {name=C3 model=cap_mim_m3_2 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -650 0 0 {name=l5 lab=C2}
 C {lab_pin.sym} 0 -590 0 0 {name=l6 lab=GN2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 -620 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 80 -620 0 0 {name=C4 model=cap_mim_m3_2 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 80 -650 0 0 {name=l7 lab=C2}
 C {lab_pin.sym} 80 -590 0 0 {name=l8 lab=GP2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -620 0 0 {name=C5 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 160 -620 0 0 {name=C5 model=cap_mim_m3_2 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 160 -650 0 0 {name=l9 lab=C3}
 C {lab_pin.sym} 160 -590 0 0 {name=l10 lab=GN3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -620 0 0 {name=C6 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 240 -620 0 0 {name=C6 model=cap_mim_m3_2 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 240 -650 0 0 {name=l11 lab=C3}
 C {lab_pin.sym} 240 -590 0 0 {name=l12 lab=GP3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -620 0 0 {name=C7 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 320 -620 0 0 {name=C7 model=cap_mim_m3_2 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 -650 0 0 {name=l13 lab=C4}
 C {lab_pin.sym} 320 -590 0 0 {name=l14 lab=GN4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -620 0 0 {name=C8 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 400 -620 0 0 {name=C8 model=cap_mim_m3_2 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 -650 0 0 {name=l15 lab=C4}
 C {lab_pin.sym} 400 -590 0 0 {name=l16 lab=GP4}
 T {complementary pairs} -200 -520 0 0 0.3 0.3 {}
