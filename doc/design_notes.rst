@@ -837,12 +837,14 @@ benches at ss 85 C and 1.44 V were stopped unfinished to leave the machine to th
 ================================
 
 layout/transconductor.tcl draws the block with the kit's generators. The PMOS pairs are
-two 9 um fingers each (dummy 1 2 3 4 4 3 2 1 dummy), the NMOS pairs one 5 um finger each
+two 9 um fingers each (dummy 2 3 1 4 4 1 3 2 dummy), the NMOS pairs one 5 um finger each
 (dummy 1 3 4 2 dummy, so the OUTP and OUTN centroids coincide but each pair is not a
 full common centroid), the sinks dummy A B B A A B B A dummy, and the diode loads single
-fingers side by side. Each filter resistor is eight straight 26.6 um segments joined on
-metal1. The block measures 128.8 x 161.3 um, 20770 um2, with zero DRC errors and an LVS
-match (signoff run of signoff/transconductor.toml).
+fingers side by side. Each filter resistor is seven straight 30.4 um segments joined on
+metal1, hung beside the pair rows. The coupling MIMs sit in two rows over the pair rows,
+one column a section, with the PMOS gate MIMs on top. The block measures 121.1 x 165.7 um,
+20073 um2, with zero DRC errors and an LVS match (signoff run of
+signoff/transconductor.toml).
 
 10.1 Failures on the way
 ------------------------
@@ -865,7 +867,73 @@ neighbours along long metal3 spines from the coupling MIMs. Together with the 10
 the drawn core this is over the 0.2 pF section budget, so the row stays pending and the
 floor plan must put each pair under its own coupling MIMs.
 
-10.3 Extracted transconductor in the top benches
+10.3 Pairs under the coupling MIMs
+----------------------------------
+
+The second floor plan put the pair rows right under the coupling MIMs, so that each gate
+net is a MIM plate, one short spine and one bus, and hung the filter resistors beside the
+rows. The load fell to 69.0 fF to 71.4 fF at tt, 80.1 fF at ff 85 C and 57.7 fF at
+ss -20 C (signoff run of the transconductor configuration, extracted), against 45.0 fF
+and 53.1 fF on the schematic. The block measured 124.8 x 164.4 um. The MIM bottom plates,
+on metal3, put 9.8 fF on each PMOS gate and 5.9 fF on each NMOS gate, and the top plates
+3.5 fF on the node.
+
+10.4 Metal4 coupling MIMs
+-------------------------
+
+The coupling MIMs became sky130_fd_pr__cap_mim_m3_2 in the layout and the schematic, with
+the same value per area, the gate on the metal4 bottom plate and the node on metal5. The
+load read 69.0 fF to 71.5 fF at tt (signoff sim pair_input, extracted), no better. The
+metal4 plate saved under 1 fF a gate, but the generator's bottom plate contact, a metal5
+strip on a via4 row, added its own load and coupled each PMOS gate to the next section's
+node, and the 1.6 um metal5 spacing forced a 25.5 um column pitch and longer gate buses.
+
+10.5 Plate orientation
+----------------------
+
+A capacitance on a gate reaches the node through the coupling MIM, so at tt it counts
+0.88 of the same capacitance on the node (10 fF added to gp1, gn1 or C1 of the extracted
+netlist raised the load by 8.84 fF, 8.83 fF and 10.00 fF). Putting the lower-parasitic
+top plate on the gate side therefore moves the larger bottom-plate load onto the node.
+Moving the 6.7 fF and 4.0 fF of the metal4 plates from the gates to the node in the
+extracted netlist of note 10.6 raised the largest load from 69.8 fF to 70.8 fF, so this
+orientation was not drawn.
+
+10.6 Trimmed plates and shorter gate buses
+------------------------------------------
+
+The script now erases the generator's bottom plate contact and the plate beyond 0.4 um of
+the MIM, since the gate taps the plate from below on a metal4 tab, and the column pitch
+went back down to 22.5 um. Nothing is drawn under the gate plates. The load reads
+68.3 fF to 69.8 fF at tt, 78.6 fF at ff 85 C, 65.0 fF at ss 85 C and 56.0 fF at
+ss -20 C (signoff run of the transconductor configuration, extracted), and the block
+measures 121.1 x 165.7 um. A wider gate bus pitch (2.5 um against 1.5 um) read 70.9 fF
+and was dropped.
+
+The extracted netlist of section 4 at tt, with groups of its wiring capacitors removed,
+splits the 69.8 fF as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Load
+   * - Devices alone
+     - 41.1 fF
+   * - Gate nets to VSS
+     - 18.0 fF
+   * - Gate nets to other gates, VDD and the outputs
+     - 5.1 fF
+   * - Node wiring
+     - 5.1 fF
+
+The metal4 plates alone carry 6.7 fF (PMOS) and 4.0 fF (NMOS) to the substrate by
+Magic's area and fringe coefficients, about 9.4 fF at the node. The 50 fF row, 5 fF over
+the schematic, is therefore out of reach by wiring with the present 0.4 pF and 0.8 pF
+couplings. Smaller couplings would cut the plate load in proportion, at the cost of the
+gate divider, and the work on this row stops here with the figures above.
+
+10.7 Extracted transconductor in the top benches
 ------------------------------------------------
 
 The steady-state search reads the pair bias devices by their schematic instance names,

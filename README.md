@@ -44,8 +44,8 @@ schematics. The corners and the open rows are in doc/datasheet.rst, doc/design_n
 | IIP3 | at least -8 dBm (model) | not built yet |
 
 The drawn blocks each have their own configuration: mixer_core (10630 um2, 108.0 x 98.4 um) ends in SIGNOFF
-PASS, with its largest section node at 105 fF against 200 fF, and the transconductor (20518 um2,
-124.8 x 164.4 um) in SIGNOFF OPEN, because its pairs load each section node with 57.7 fF to 80.1 fF against 50 fF.
+PASS, with its largest section node at 105 fF against 200 fF, and the transconductor (20073 um2,
+121.1 x 165.7 um) in SIGNOFF OPEN, because its pairs load each section node with 56.0 fF to 78.6 fF against 50 fF.
 
 ## Set-up
 
