@@ -826,12 +826,16 @@ elsewhere). The conversion_gain bench there also ran its ten mismatch samples.
      - 91.0 deg
      - 60.9 deg, +14.8 mV
      - 0.38 % (0.81 %)
-     - not run
-     - not run
+     - 1.91 us, 0.0071 uA
+     - 17.11 dB, 18.30 dB, no samples
 
 The gain at ff 85 C, 1.26 V with high R and C, 1.36 dB in note 6.1, now reads 15.68 dB,
 and no mismatch sample at the two crossings held SETTLE. The enable and conversion_gain
-benches at ss 85 C and 1.44 V were stopped unfinished to leave the machine to the CI run.
+benches at ss 85 C and 1.44 V were stopped unfinished to leave the machine to the CI run,
+and were run later on their own (`signoff sim bench/crossings.toml enable` and
+`conversion_gain --corner ss_hot_high --samples 0`, with the extracted transconductor as
+well as the extracted core), without the mismatch samples. Both meet their rows there,
+with 10.63 mW of power at 1.44 V.
 
 10. Layout of the transconductor
 ================================
@@ -943,9 +947,10 @@ in the netlist of the very run, and checks its bulk, and bench/search_devices.ct
 the result before the search. On the schematic it names the same devices as before
 (steady_state at tt: gate_shift_mv 1.558, 10 iterations, signoff sim, extracted core),
 and on the extracted transconductor of the first floor plan it finds one device a leg.
-The top configuration keeps the transconductor's schematic until its floor plan meets
-the pair capacitance row. The 20 fF OUTP and OUTN wire estimates moved from
-the transconductor schematic, where LVS refuses them, to the top level.
+The 20 fF OUTP and OUTN wire estimates moved from the transconductor schematic, where
+LVS refuses them, to the top level. Once the floor plan of note 10.6 stood, the top
+configuration took the extracted transconductor in every bench and the two OUTP and OUTN
+estimates left the top level, since the extracted outputs carry their own wiring.
 
 11. Noise after the merges
 ==========================
@@ -1061,6 +1066,53 @@ the missing 1 dB without spending the gain or power margin, so the row stays lis
 16.00 dB at ss 85 C as the design's figure. What is left is the cost of extraction
 (about 2 dB at ss 85 C, note 11.1): the section node capacitance and the gate wiring of
 the drawn core, which a tighter core floor plan would recover first.
+
+11.3 Cost of the extracted transconductor
+----------------------------------------
+
+With the transconductor extracted as well as the core, the noise row reads as below
+(signoff sim noise at each corner on main after the transconductor merge, both blocks
+extracted), against the same runs with the transconductor's schematic and its 20 fF
+output estimates (extracted core only; the tt and ss 85 C runs are those of notes 11.1
+and 11.2). The gain from the source and the mean instant
+noise come from the same runs' tone and noise files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Core extracted
+     - Core and transconductor extracted
+     - Gain from the source
+     - Mean output noise
+   * - tt
+     - 13.27 dB
+     - 14.64 dB
+     - 17.55 dB
+     - 2.47e-15 V2/Hz
+   * - ss -20 C
+     - 14.81 dB
+     - 15.94 dB
+     - 18.65 dB (19.56 dB)
+     - 4.37e-15 V2/Hz (4.09e-15)
+   * - ss 85 C
+     - 16.00 dB
+     - 17.37 dB
+     - 16.53 dB (17.41 dB)
+     - 3.79e-15 V2/Hz (3.34e-15)
+   * - ff 85 C
+     - 15.86 dB
+     - 17.73 dB
+     - 13.63 dB (14.71 dB)
+     - 2.11e-15 V2/Hz (1.73e-15)
+
+Figures in parentheses are those of the core-only extraction. The drawn pairs load each
+section node with 56 fF to 79 fF against 45 fF to 53 fF on the schematic (note 10.6), so
+about 1 dB of gain is lost ahead of the pairs, and the output noise, which is mostly the
+RF devices' (note 11.1), does not fall with it. The noise row is now missed at ss -20 C,
+ss 85 C and ff 85 C. The layout tries of notes 10.3 to 10.6 have already taken the
+wiring share of the pair load down to about 10 fF a node, and the rest is the pair gates
+themselves, so the row stays listed with these figures.
 
 12. CI time
 ===========
