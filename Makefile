@@ -11,7 +11,7 @@ PYTHON   ?= python3
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := mixer_core transconductor
 
-.PHONY: all netlists layout sim ramp_1ms crossings gain_mismatch ready_corners check test signoff clean
+.PHONY: all netlists layout sim ramp_1ms crossings gain_mismatch ready_corners power_blocks check test signoff clean
 
 all: netlists layout
 
@@ -72,6 +72,15 @@ ready_corners: netlists layout
 	signoff sim bench/long_runs.toml enable \
 		--out build/long_runs/enable > build/long_runs/enable.log 2>&1; \
 		status=$$?; cat build/long_runs/enable.log; exit $$status
+
+power_blocks: netlists layout
+	@mkdir -p build/long_runs
+	@for corner in tt ss_cold ss_hot ff_hot; do \
+		signoff sim bench/long_runs.toml power_blocks --corner $$corner \
+			--out build/long_runs/power_blocks_$$corner > build/long_runs/power_blocks_$$corner.log 2>&1 \
+			|| { cat build/long_runs/power_blocks_$$corner.log; exit 1; }; \
+		grep '^power_blocks' build/long_runs/power_blocks_$$corner.log; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests
