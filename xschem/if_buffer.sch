@@ -18,11 +18,12 @@ C {iopin.sym} -560 -480 0 0 {name=p7 lab=SETTLE}
 C {iopin.sym} -560 -450 0 0 {name=p8 lab=IFP}
 C {iopin.sym} -560 -420 0 0 {name=p9 lab=IFN}
 T {output coupling} -200 -760 0 0 0.3 0.3 {}
-T {2 pF: the follower gate is bootstrapped, so the divider stays near 0.98} -200 -730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -160 -620 0 0 {name=C1 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+T {2 pF: the follower gate is bootstrapped, so the divider stays near 0.98;
+two 22 um plates each, since the MIM generator stops at 30 um} -200 -730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -160 -620 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
 C {lab_pin.sym} -160 -650 0 0 {name=l1 lab=OUTP}
 C {lab_pin.sym} -160 -590 0 0 {name=l2 lab=GFP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -620 0 0 {name=C2 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -60 -620 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
 C {lab_pin.sym} -60 -650 0 0 {name=l3 lab=OUTN}
 C {lab_pin.sym} -60 -590 0 0 {name=l4 lab=GFN}
 T {gate bias elements} 200 -760 0 0 0.3 0.3 {}
@@ -120,10 +121,3 @@ C {lab_pin.sym} 180 230 0 1 {name=l65 lab=IFN}
 C {lab_pin.sym} 140 260 0 0 {name=l66 lab=VBF}
 C {lab_pin.sym} 180 290 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 180 260 0 1 {name=l68 lab=VSS}
-T {wire load estimates} 500 140 0 0 0.3 0.3 {}
-C {capa.sym} 540 260 0 0 {name=C3 value=30f}
-C {lab_pin.sym} 540 230 0 0 {name=l69 lab=IFP}
-C {lab_pin.sym} 540 290 0 0 {name=l70 lab=VSS}
-C {capa.sym} 620 260 0 0 {name=C4 value=30f}
-C {lab_pin.sym} 620 230 0 0 {name=l71 lab=IFN}
-C {lab_pin.sym} 620 290 0 0 {name=l72 lab=VSS}
