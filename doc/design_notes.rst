@@ -1132,3 +1132,55 @@ The enable bench takes a parameter rising. With rising=0 it runs only the EN-low
 transient, about 40 s, and the off-current rows ask for it at every corner (0.0064 uA at
 ss 85 C, signoff sim). The EN-rising run now prints its own 5 us of simulated time.
 
+15. Layout of the IF buffer
+===========================
+
+layout/if_buffer.tcl draws the buffer with the kit's generators and wires it by
+coordinates, in bands as in the transconductor. Each follower is two four-finger units,
+placed as dummy A B B A dummy with one-finger dummies, and the sinks are one-finger units
+in the same order. The drain switches, the SETTLE and VBG inverters, the fast-settle
+switches and the pseudo-resistor halves share one PMOS band, grouped by body, with the
+gate-side halves in wells of their own. Each coupling is two plates, one over the other,
+and the OUTP and OUTN columns stand side by side over the follower row, so each gate net
+is its bottom plate, one metal3 spine and two buses. The block measures 54.13 x 93.59 um,
+5066 um2, with zero DRC errors and an LVS match (signoff run of signoff/if_buffer.toml).
+
+15.1 Failures on the way
+------------------------
+
+The 31 x 31 um couplings are over the MIM generator's 30 um side, so each is now two
+22 x 22 um plates in parallel (968 um2 against 961 um2), in the schematic too. The 30 fF
+IF pin wire estimates are ideal capacitors, which LVS refuses, so they moved from the
+schematic to the top level. The drain switch row abutted the 0.42 um inverter rows of the
+same body and gave 2 errors for layers that partly overlap between subcells, so rows of
+different heights are now 3 um apart.
+
+15.2 Follower gain
+------------------
+
+bench/if_buffer_gain.sp drives OUTP and OUTN differentially through 2 kohm a side at
+2 MHz, loads each IF pin with 1 pF and 10 kohm, and biases VBF and VBG from copies of the
+bias block's replicas fed their nominal 25 uA and 35 uA. The gain from OUTP and OUTN to
+the pins, extracted, is given below (signoff run of the if_buffer configuration).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain
+     - IFP DC
+   * - tt
+     - -2.06 dB
+     - 0.388 V
+   * - ss -20 C
+     - -1.96 dB
+     - 0.384 V
+   * - ss 85 C
+     - -2.21 dB
+     - 0.387 V
+   * - ff 85 C
+     - -2.22 dB
+     - 0.391 V
+
+The schematic reads -1.88 dB at tt (signoff sim, schematic). Each gate carries 27 fF of
+bottom plate to VSS against the 2 pF coupling.
