@@ -22,7 +22,5 @@ cwc1  C1   VSS 15f
 cwc2  C2   VSS 15f
 cwc3  C3   VSS 15f
 cwc4  C4   VSS 15f
-cwifp IFP  VSS 30f
-cwifn IFN  VSS 30f
 
 .ends pictrio
