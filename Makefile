@@ -11,11 +11,18 @@ PYTHON   ?= python3
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := mixer_core transconductor
 
-.PHONY: all netlists layout sim ramp_1ms crossings gain_mismatch ready_corners check test signoff clean
+.PHONY: all netlists model layout sim ramp_1ms crossings gain_mismatch ready_corners check test signoff clean
 
-all: netlists layout
+all: netlists model layout
 
 netlists: $(NETLISTS)
+
+model: build/model/pictrio.osdi
+
+build/model/pictrio.osdi: model/pictrio.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	@test -s $@ || { echo "openvaf wrote no $@"; exit 1; }
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
@@ -36,8 +43,8 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@if grep -qiE '^(error|fatal)' build/xschem/$*.log; then cat build/xschem/$*.log; exit 1; fi
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* to $@"; cat build/xschem/$*.log; exit 1; }
 
-sim: netlists
-	@for bench in conversion_gain noise offset bias_startup lo_loop load_loop enable; do \
+sim: netlists model
+	@for bench in conversion_gain noise offset bias_startup lo_loop load_loop enable model; do \
 		signoff sim signoff/pictrio.toml $$bench --corner tt || exit 1; \
 	done
 
@@ -76,10 +83,10 @@ ready_corners: netlists layout
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists model layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: netlists test signoff
+check: netlists model test signoff
 
 clean:
 	rm -rf build
