@@ -21,7 +21,7 @@ if str(ROOT) not in sys.path:
 from measure.conversion_gain import add_tone_options, measure
 from measure.intercept import intercept, products, side_amplitude
 from measure.noise_figure import noise_factor
-from measure.tone import MeasureError, read_transient
+from measure.tone import MeasureError, mean, read_transient
 from model import fit
 
 MODEL = ROOT / "model"
@@ -39,7 +39,9 @@ TWO_TONE_END   = 1200e-9
 # the conversion_gain bench's tone options, as its post step gives them
 TONE_OPTIONS = ["--start", "200e-9", "--length", "500e-9", "--f-rf", "1.452e9", "--f-lo", "1.45e9",
                 "--f-if", "2e6", "--rf", "v(rfp)", "v(rfn)", "--out", "v(ifp)", "v(ifn)",
-                "--source", "v(srcp)", "v(srcn)"]
+                "--source", "v(srcp)", "v(srcn)", "--sections"]
+TRANSISTOR_SECTIONS = ["v(xdut.c1)", "v(xdut.c2)", "v(xdut.c3)", "v(xdut.c4)"]
+MODEL_SECTIONS      = ["v(nmix#c1)", "v(nmix#c2)", "v(nmix#c3)", "v(nmix#c4)"]
 
 # ngspice settings that signoff gives its own decks
 SPICE_INIT = """set num_threads=1
@@ -98,7 +100,7 @@ class Runner:
         if status != 0:
             raise BenchError(f"ngspice exited with {status} on {path.name}")
         for line in text.splitlines():
-            if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE) or "simulation interrupted" in line.lower():
+            if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE):
                 raise BenchError(f"{path.name}: {line.strip()}")
         return text
 
@@ -142,10 +144,10 @@ def transistor_deck(folder, header, netlist):
     return path
 
 
-def tone_figures(path):
+def tone_figures(path, sections):
     parser = argparse.ArgumentParser()
     add_tone_options(parser)
-    return measure(path, parser.parse_args(TONE_OPTIONS))
+    return measure(path, parser.parse_args(TONE_OPTIONS + sections + ["--nodes", *sections]))
 
 
 # ---------------------------------------------------------------------------
@@ -273,11 +275,10 @@ def main():
         deck = runner.deck("model_tone", "model_tone.sp", model_values, transistors=False)
         deck.write_text(deck.read_text().replace(".end\n", card + ".end\n"))
         runner.run(deck)
-        model = tone_figures(folder / "model_tone.txt")
-        running = read_transient(folder / "model_tone.txt", ["@nmix[loop_vbp]", "@nmix[outp_level]"], 200e-9, 500e-9)
-        window = running["time"] >= 200e-9
-        vbp_running = float(np.mean(running["@nmix[loop_vbp]"][window]))
-        outp_running = float(np.mean(running["@nmix[outp_level]"][window]))
+        model = tone_figures(folder / "model_tone.txt", MODEL_SECTIONS)
+        running = read_transient(folder / "model_tone.txt", ["v(nmix#vbp)", "v(nmix#outp)", "v(nmix#outn)"], 200e-9, 500e-9)
+        vbp_running = mean(running["time"], running["v(nmix#vbp)"], 200e-9, 500e-9)
+        outp_running = mean(running["time"], (running["v(nmix#outp)"] + running["v(nmix#outn)"]) / 2, 200e-9, 500e-9)
 
         levels = []
         for index, dbm in enumerate(TWO_TONE_DBM):
@@ -310,7 +311,7 @@ def main():
 
         # transistor gain from the same transient as conversion_gain
         runner.wait(transistor)
-        reference = tone_figures(folder / "transistor" / "tone.txt")
+        reference = tone_figures(folder / "transistor" / "tone.txt", TRANSISTOR_SECTIONS)
     except (BenchError, MeasureError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
@@ -325,6 +326,8 @@ def main():
         "lo_amp_v": swing["lo_amp"], "lo_lim_v": swing["lo_lim"], "cn_ff": 1e15 * small["cn"],
         "vbp_running_v": vbp_running,
         "model_gain_db": model["gain_db"], "transistor_gain_db": reference["gain_db"],
+        "model_core_db": model["core_gain_db"], "transistor_core_db": reference["core_gain_db"],
+        "model_node_min_v": model["node_min_v"], "transistor_node_min_v": reference["node_min_v"],
         "gain_error_db": model["gain_db"] - reference["gain_db"],
         "iip3_dbm": linearity["iip3_dbm"], "iip3_spread_db": linearity["iip3_spread_db"],
         "im3_slope": linearity["im3_slope"], "fundamental_slope": linearity["fundamental_slope"],

@@ -26,7 +26,7 @@ set num_threads=1
 tran 20p 700n 0 20p
 set wr_singlescale
 set wr_vecnames
-wrdata model_tone.txt v(srcp) v(srcn) v(rfp) v(rfn) v(ifp) v(ifn) @nmix[loop_vbp] @nmix[outp_level]
+wrdata model_tone.txt v(srcp) v(srcn) v(rfp) v(rfn) v(ifp) v(ifn) v(nmix#c1) v(nmix#c2) v(nmix#c3) v(nmix#c4) v(nmix#vbp) v(nmix#outp) v(nmix#outn)
 .endc
 
 .end

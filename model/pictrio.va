@@ -160,10 +160,7 @@ parameter real gamma    = 1.0     from [0:inf);
 
 real vdd, fourkt, enable, step;
 real gate_rfp, gate_rfn, gate_a, gate_b, drive_a, drive_b;
-
-// operating-point outputs, for the frozen states
-(* desc="load loop VBP", units="V" *) real loop_vbp;
-(* desc="mean of OUTP and OUTN", units="V" *) real outp_level;
+real loop_vbp, outp_level;
 real v1, v2, v3, v4, n1, n2, n3, n4, p1, p2, p3, p4, node_mean;
 real g1, g2, g3, g4, noise1, noise2, noise3, noise4;
 real a1, a2, a3, a4, load_p, load_n, pair_out_p, pair_out_n;
