@@ -230,6 +230,62 @@ def fit_model(folder, bias, small, swing):
 
 
 # ---------------------------------------------------------------------------
+# Model runs
+# ---------------------------------------------------------------------------
+
+def run_model(runner, parameters, bias, vdd):
+    """The model's tone, two-tone and frozen-noise runs, and their figures."""
+    folder = runner.folder
+    model_values = {"vdd": f"{vdd:.6g}", "osdi": str(OSDI)}
+    names = ["v(nmix#vbp)", "v(nmix#outp)", "v(nmix#outn)"]
+
+    # The first tone run finds the running mean of OUTP and OUTN, and the
+    # second starts the follower memories there.
+    outp_running = 0
+    for _ in range(2):
+        card = fit.model_card("pictrio_fit", parameters, outp_start=outp_running)
+        deck = runner.deck("model_tone", "model_tone.sp", model_values, transistors=False)
+        deck.write_text(deck.read_text().replace(".end\n", card + ".end\n"))
+        runner.run(deck)
+        running = read_transient(folder / "model_tone.txt", names, 200e-9, 500e-9)
+        outp_running = mean(running["time"], (running["v(nmix#outp)"] + running["v(nmix#outn)"]) / 2, 200e-9, 500e-9)
+    vbp_running = mean(running["time"], running["v(nmix#vbp)"], 200e-9, 500e-9)
+    model = tone_figures(folder / "model_tone.txt", MODEL_SECTIONS)
+
+    levels = []
+    for index, dbm in enumerate(TWO_TONE_DBM):
+        levels.append(f"alterparam atone = {side_amplitude(dbm):.9g}\nreset\n"
+                      f"tran 20p {TWO_TONE_END:.6g} 0 20p\n"
+                      f"wrdata two_tone_{index}.txt v(ifp) v(ifn)")
+    deck = runner.deck("model_two_tone", "model_two_tone.sp",
+                       {**model_values, "levels": "\n".join(levels)}, transistors=False)
+    deck.write_text(deck.read_text().replace(".end\n", card + ".end\n"))
+    runner.run(deck)
+    fundamentals, intermods = [], []
+    for index in range(len(TWO_TONE_DBM)):
+        columns = read_transient(folder / f"two_tone_{index}.txt", ["v(ifp)", "v(ifn)"],
+                                 TWO_TONE_START, TWO_TONE_END - TWO_TONE_START)
+        tones, products_ = products(columns["time"], columns["v(ifp)"] - columns["v(ifn)"], *TWO_TONE_IF,
+                                    TWO_TONE_START, TWO_TONE_END - TWO_TONE_START)
+        fundamentals.append(tones)
+        intermods.append(products_)
+    linearity = intercept(TWO_TONE_DBM, fundamentals, intermods)
+
+    frozen = fit.model_card("pictrio_frozen", parameters, frozen=1, vbp_hold=vbp_running, outp_hold=outp_running)
+    deck = runner.deck("model_noise", "model_noise.sp", model_values, transistors=False)
+    deck.write_text(deck.read_text().replace(".end\n", frozen + ".end\n"))
+    text = runner.run(deck)
+    onoise = [float(value) for value in re.findall(r"^frozen \d+ onoise = (\S+)\s*$", text, re.MULTILINE)]
+    if len(onoise) != 16 or not all(value > 0 for value in onoise):
+        raise BenchError(f"model_noise.sp gave {len(onoise)} positive instants of 16")
+    source_gain = 10 ** (model["gain_source_db"] / 20)
+    nf = 10 * math.log10(noise_factor(float(np.mean(onoise)), source_gain))
+
+    return {"model": model, "linearity": linearity, "nf": nf,
+            "vbp_running": vbp_running, "outp_running": outp_running}
+
+
+# ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
 
@@ -269,45 +325,7 @@ def main():
         parameters, misfit = fit_model(folder, bias, small, swing)
         (folder / "pictrio_fit.model").write_text(fit.model_card("pictrio_fit", parameters))
 
-        # model runs
-        model_values = {"vdd": f"{vdd:.6g}", "osdi": str(OSDI)}
-        card = fit.model_card("pictrio_fit", parameters)
-        deck = runner.deck("model_tone", "model_tone.sp", model_values, transistors=False)
-        deck.write_text(deck.read_text().replace(".end\n", card + ".end\n"))
-        runner.run(deck)
-        model = tone_figures(folder / "model_tone.txt", MODEL_SECTIONS)
-        running = read_transient(folder / "model_tone.txt", ["v(nmix#vbp)", "v(nmix#outp)", "v(nmix#outn)"], 200e-9, 500e-9)
-        vbp_running = mean(running["time"], running["v(nmix#vbp)"], 200e-9, 500e-9)
-        outp_running = mean(running["time"], (running["v(nmix#outp)"] + running["v(nmix#outn)"]) / 2, 200e-9, 500e-9)
-
-        levels = []
-        for index, dbm in enumerate(TWO_TONE_DBM):
-            levels.append(f"alterparam atone = {side_amplitude(dbm):.9g}\nreset\n"
-                          f"tran 20p {TWO_TONE_END:.6g} 0 20p\n"
-                          f"wrdata two_tone_{index}.txt v(ifp) v(ifn)")
-        deck = runner.deck("model_two_tone", "model_two_tone.sp",
-                           {**model_values, "levels": "\n".join(levels)}, transistors=False)
-        deck.write_text(deck.read_text().replace(".end\n", card + ".end\n"))
-        runner.run(deck)
-        fundamentals, intermods = [], []
-        for index in range(len(TWO_TONE_DBM)):
-            columns = read_transient(folder / f"two_tone_{index}.txt", ["v(ifp)", "v(ifn)"],
-                                     TWO_TONE_START, TWO_TONE_END - TWO_TONE_START)
-            tones, products_ = products(columns["time"], columns["v(ifp)"] - columns["v(ifn)"], *TWO_TONE_IF,
-                                        TWO_TONE_START, TWO_TONE_END - TWO_TONE_START)
-            fundamentals.append(tones)
-            intermods.append(products_)
-        linearity = intercept(TWO_TONE_DBM, fundamentals, intermods)
-
-        frozen = fit.model_card("pictrio_frozen", parameters, frozen=1, vbp_hold=vbp_running, outp_hold=outp_running)
-        deck = runner.deck("model_noise", "model_noise.sp", model_values, transistors=False)
-        deck.write_text(deck.read_text().replace(".end\n", frozen + ".end\n"))
-        text = runner.run(deck)
-        onoise = [float(value) for value in re.findall(r"^frozen \d+ onoise = (\S+)\s*$", text, re.MULTILINE)]
-        if len(onoise) != 16 or not all(value > 0 for value in onoise):
-            raise BenchError(f"model_noise.sp gave {len(onoise)} positive instants of 16")
-        source_gain = 10 ** (model["gain_source_db"] / 20)
-        nf = 10 * math.log10(noise_factor(float(np.mean(onoise)), source_gain))
+        results = run_model(runner, parameters, bias, vdd)
 
         # transistor gain from the same transient as conversion_gain
         runner.wait(transistor)
@@ -320,18 +338,19 @@ def main():
             transistor[0].kill()
             transistor[0].wait()
 
+    model, linearity = results["model"], results["linearity"]
     for prefix, value in misfit.items():
         figures[f"fit_{prefix}_pct"] = 100 * value
     figures.update({
         "lo_amp_v": swing["lo_amp"], "lo_lim_v": swing["lo_lim"], "cn_ff": 1e15 * small["cn"],
-        "vbp_running_v": vbp_running,
+        "vbp_running_v": results["vbp_running"],
         "model_gain_db": model["gain_db"], "transistor_gain_db": reference["gain_db"],
         "model_core_db": model["core_gain_db"], "transistor_core_db": reference["core_gain_db"],
         "model_node_min_v": model["node_min_v"], "transistor_node_min_v": reference["node_min_v"],
         "gain_error_db": model["gain_db"] - reference["gain_db"],
         "iip3_dbm": linearity["iip3_dbm"], "iip3_spread_db": linearity["iip3_spread_db"],
         "im3_slope": linearity["im3_slope"], "fundamental_slope": linearity["fundamental_slope"],
-        "nf_ssb_db": nf, "cpu_s": runner.seconds,
+        "nf_ssb_db": results["nf"], "cpu_s": runner.seconds,
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

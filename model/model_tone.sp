@@ -23,6 +23,7 @@ cln  ifn 0 1p
 .control
 pre_osdi %(osdi)s
 set num_threads=1
+
 tran 20p 700n 0 20p
 set wr_singlescale
 set wr_vecnames

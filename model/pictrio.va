@@ -73,9 +73,8 @@ endfunction
 
 // section nodes, load loop, coupling memories, IF nodes
 electrical c1, c2, c3, c4, vbp;
-electrical rfp_low, rfn_low, lop_low, lon_low;
-electrical c1_low, c2_low, c3_low, c4_low;
-electrical outp, outn, outp_low, outn_low;
+electrical rf_mid, lo_mid, c1_low, c2_low, c3_low, c4_low, outp_low, outn_low;
+electrical outp, outn;
 
 // ---------------------------------------------------------------------------
 // Parameters
@@ -88,8 +87,8 @@ parameter real lo_g     = 0       from [0:inf);
 parameter real lo_c     = 0       from [0:inf);
 
 // coupling memory of every AC-coupled gate
-parameter real tau_rf   = 20e-9   from (0:inf);
-parameter real tau_if   = 10e-6   from (0:inf);
+parameter real tau_pin  = 20e-9   from (0:inf);
+parameter real tau_gate = 1e-3    from (0:inf);
 
 // RF gates
 parameter real vbn      = 0.7;
@@ -105,6 +104,7 @@ parameter real loop_tau = 10e-9   from (0:inf);
 parameter integer frozen = 0      from [0:1];
 parameter real vbp_hold = 0.4;
 parameter real outp_hold = 0.6;
+parameter real outp_start = 0;
 
 // section node
 parameter real cn       = 0.15e-12 from (0:inf);
@@ -178,26 +178,22 @@ analog begin
     I(LOP, VSS) <+ lo_g * V(LOP, VSS) + ddt(lo_c * V(LOP, VSS));
     I(LON, VSS) <+ lo_g * V(LON, VSS) + ddt(lo_c * V(LON, VSS));
 
-    // Coupling memories: each low node follows its input with its time
-    // constant, and the gate takes the difference. A frozen state holds
-    // the pin memories at the pins' running mean, 0 V.
+    // The pin memories hold the low-passed common mode of each pin pair,
+    // so the differential RF and LO pass no high-pass corner. A frozen
+    // state holds them at the pins' running mean, 0 V.
     if (frozen) begin
-        I(rfp_low, VSS) <+ V(rfp_low, VSS);
-        I(rfn_low, VSS) <+ V(rfn_low, VSS);
-        I(lop_low, VSS) <+ V(lop_low, VSS);
-        I(lon_low, VSS) <+ V(lon_low, VSS);
+        I(rf_mid, VSS) <+ V(rf_mid, VSS);
+        I(lo_mid, VSS) <+ V(lo_mid, VSS);
     end else begin
-        I(rfp_low, VSS) <+ V(rfp_low, RFP) + ddt(tau_rf * V(rfp_low, VSS));
-        I(rfn_low, VSS) <+ V(rfn_low, RFN) + ddt(tau_rf * V(rfn_low, VSS));
-        I(lop_low, VSS) <+ V(lop_low, LOP) + ddt(tau_rf * V(lop_low, VSS));
-        I(lon_low, VSS) <+ V(lon_low, LON) + ddt(tau_rf * V(lon_low, VSS));
+        I(rf_mid, VSS) <+ V(rf_mid, VSS) - 0.5 * (V(RFP, VSS) + V(RFN, VSS)) + ddt(tau_pin * V(rf_mid, VSS));
+        I(lo_mid, VSS) <+ V(lo_mid, VSS) - 0.5 * (V(LOP, VSS) + V(LON, VSS)) + ddt(tau_pin * V(lo_mid, VSS));
     end
 
     // RF and LO gates; LOA is the inverse of LOP
-    gate_rfp = vbn + rf_gain * V(RFP, rfp_low);
-    gate_rfn = vbn + rf_gain * V(RFN, rfn_low);
-    drive_a  = tanh(V(LOP, lop_low) / lo_lim);
-    drive_b  = tanh(V(LON, lon_low) / lo_lim);
+    gate_rfp = vbn + rf_gain * V(RFP, rf_mid);
+    gate_rfn = vbn + rf_gain * V(RFN, rf_mid);
+    drive_a  = tanh(V(LOP, lo_mid) / lo_lim);
+    drive_b  = tanh(V(LON, lo_mid) / lo_lim);
     loop_vbp = V(vbp, VSS);
     gate_a   = loop_vbp - lo_amp * drive_a;
     gate_b   = loop_vbp - lo_amp * drive_b;
@@ -254,12 +250,23 @@ analog begin
         I(outn_low, VSS) <+ V(outn_low, VSS) - outp_hold;
     end else begin
         I(vbp, VSS) <+ 1e-3 * (ddt(loop_tau * V(vbp, VSS)) - (node_mean - node_ref));
-        I(c1_low, VSS) <+ V(c1_low, c1) + ddt(tau_if * V(c1_low, VSS));
-        I(c2_low, VSS) <+ V(c2_low, c2) + ddt(tau_if * V(c2_low, VSS));
-        I(c3_low, VSS) <+ V(c3_low, c3) + ddt(tau_if * V(c3_low, VSS));
-        I(c4_low, VSS) <+ V(c4_low, c4) + ddt(tau_if * V(c4_low, VSS));
-        I(outp_low, VSS) <+ V(outp_low, outp) + ddt(tau_if * V(outp_low, VSS));
-        I(outn_low, VSS) <+ V(outn_low, outn) + ddt(tau_if * V(outn_low, VSS));
+        I(c1_low, VSS) <+ V(c1_low, c1) + ddt(tau_gate * V(c1_low, VSS));
+        I(c2_low, VSS) <+ V(c2_low, c2) + ddt(tau_gate * V(c2_low, VSS));
+        I(c3_low, VSS) <+ V(c3_low, c3) + ddt(tau_gate * V(c3_low, VSS));
+        I(c4_low, VSS) <+ V(c4_low, c4) + ddt(tau_gate * V(c4_low, VSS));
+    end
+
+    // The follower memories start a transient at outp_start where it is
+    // given, because the LO ripple pulls OUTP well away from its operating
+    // point and the memories take milliseconds to follow.
+    if (!frozen) begin
+        if (analysis("static") && outp_start > 0) begin
+            I(outp_low, VSS) <+ V(outp_low, VSS) - outp_start;
+            I(outn_low, VSS) <+ V(outn_low, VSS) - outp_start;
+        end else begin
+            I(outp_low, VSS) <+ V(outp_low, outp) + ddt(tau_gate * V(outp_low, VSS));
+            I(outn_low, VSS) <+ V(outn_low, outn) + ddt(tau_gate * V(outn_low, VSS));
+        end
     end
 
     // pairs: sections 1 and 2 into OUTP, 3 and 4 into OUTN
