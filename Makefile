@@ -11,7 +11,7 @@ PYTHON   ?= python3
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := mixer_core transconductor
 
-.PHONY: all netlists model layout sim ramp_1ms crossings gain_mismatch ready_corners check test signoff clean
+.PHONY: all netlists model layout sim ramp_1ms crossings gain_mismatch ready_corners model_sweeps iip3_transistors check test signoff clean
 
 all: netlists model layout
 
@@ -79,6 +79,20 @@ ready_corners: netlists layout
 	signoff sim bench/long_runs.toml enable \
 		--out build/long_runs/enable > build/long_runs/enable.log 2>&1; \
 		status=$$?; cat build/long_runs/enable.log; exit $$status
+
+# model gain against LO power (-6 dBm to +3 dBm) and model IIP3 at every
+# corner, and the two-tone check on transistors at CORNER, too long for CI
+model_sweeps: netlists model layout
+	@mkdir -p build/long_runs
+	signoff sim bench/long_runs.toml model_sweeps \
+		--out build/long_runs/model_sweeps > build/long_runs/model_sweeps.log 2>&1; \
+		status=$$?; cat build/long_runs/model_sweeps.log; exit $$status
+
+iip3_transistors: netlists layout
+	@mkdir -p build/long_runs
+	signoff sim bench/long_runs.toml two_tone --corner $(CORNER) \
+		--out build/long_runs/two_tone_$(CORNER) > build/long_runs/two_tone_$(CORNER).log 2>&1; \
+		status=$$?; cat build/long_runs/two_tone_$(CORNER).log; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -2,6 +2,7 @@
 # intercept.py   Third-order intercept from stepped two-tone runs
 # ---------------------------------------------------------------------------
 
+import argparse
 import math
 import sys
 from pathlib import Path
@@ -11,7 +12,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.tone import MeasureError, amplitude
+from measure.tone import MeasureError, amplitude, read_transient
 
 # source resistance of each side of the differential RF source
 SIDE_RESISTANCE = 50.0
@@ -84,3 +85,41 @@ def intercept(levels_dbm, fundamentals, intermods):
         "fundamental_slope": float(np.polyfit(levels, fundamental_db, 1)[0]),
         "im3_slope": float(np.polyfit(levels, intermod_db, 1)[0]),
     }
+
+
+def stepped_runs(paths, levels_dbm, positive, negative, f_first, f_second, start, length):
+    """Intercept of stepped two-tone files, one a level, differential output."""
+    if len(paths) != len(levels_dbm):
+        raise MeasureError(f"{len(paths)} files for {len(levels_dbm)} levels")
+    fundamentals, intermods = [], []
+    for path in paths:
+        columns = read_transient(path, [positive, negative], start, length)
+        tones, third = products(columns["time"], columns[positive] - columns[negative],
+                                f_first, f_second, start, length)
+        fundamentals.append(tones)
+        intermods.append(third)
+    return intercept(levels_dbm, fundamentals, intermods)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Input intercept of stepped two-tone transients written by ngspice wrdata.")
+    parser.add_argument("files", nargs="+", help="wrdata files, one a level, in the order of --levels")
+    parser.add_argument("--levels", nargs="+", type=float, required=True, help="available power a tone, dBm")
+    parser.add_argument("--tones", nargs=2, type=float, default=[2e6, 3e6], help="IF tones, Hz")
+    parser.add_argument("--out", nargs=2, default=["v(ifp)", "v(ifn)"], help="output columns")
+    parser.add_argument("--start", type=float, default=200e-9)
+    parser.add_argument("--length", type=float, default=1e-6)
+    options = parser.parse_args(arguments)
+    try:
+        figures = stepped_runs(options.files, options.levels, *options.out, *options.tones,
+                               options.start, options.length)
+    except MeasureError as error:
+        print(f"intercept: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -19,7 +19,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from measure.conversion_gain import add_tone_options, measure
-from measure.intercept import intercept, products, side_amplitude
+from measure.intercept import side_amplitude, stepped_runs
 from measure.noise_figure import noise_factor
 from measure.tone import MeasureError, mean, read_transient
 from model import fit
@@ -27,9 +27,16 @@ from model import fit
 MODEL = ROOT / "model"
 OSDI  = ROOT / "build" / "model" / "pictrio.osdi"
 
-# Two-tone levels, dBm available per tone. Above -35 dBm the back end
-# compresses, and below -45 dBm the products sink into a floor near 10 uV.
-TWO_TONE_DBM = [-45, -40, -35]
+# Two-tone levels, dBm available per tone. Above -55 dBm higher-order terms
+# of the pairs bend the product slope below 2.9, and below -65 dBm the
+# products (about 10 nV) come within 10 dB of the solver's floor.
+TWO_TONE_DBM = [-65, -60, -55]
+
+# LO at 0 dBm available, peak EMF a side, as in the conversion_gain bench
+LO_AMPLITUDE = 0.4472
+
+# LO powers of the gain sweep, dBm available
+LO_SWEEP_DBM = [-6, -5, -4, -3, -2, -1, 0, 1, 2, 3]
 
 # IF tones of the two-tone run and its window
 TWO_TONE_IF    = (2e6, 3e6)
@@ -233,24 +240,32 @@ def fit_model(folder, bias, small, swing):
 # Model runs
 # ---------------------------------------------------------------------------
 
-def run_model(runner, parameters, bias, vdd):
-    """The model's tone, two-tone and frozen-noise runs, and their figures."""
-    folder = runner.folder
-    model_values = {"vdd": f"{vdd:.6g}", "osdi": str(OSDI)}
-    names = ["v(nmix#vbp)", "v(nmix#outp)", "v(nmix#outn)"]
+def model_values(vdd, lo=LO_AMPLITUDE):
+    return {"vdd": f"{vdd:.6g}", "osdi": str(OSDI), "lo": f"{lo:.6g}"}
 
-    # The first tone run finds the running mean of OUTP and OUTN, and the
-    # second starts the follower memories there.
+
+def model_tone(runner, parameters, values):
+    """Two tone runs of the model; the second starts the follower memories
+    at the running mean of OUTP and OUTN that the first one found."""
+    folder = runner.folder
+    names = ["v(nmix#vbp)", "v(nmix#outp)", "v(nmix#outn)"]
     outp_running = 0
     for _ in range(2):
         card = fit.model_card("pictrio_fit", parameters, outp_start=outp_running)
-        deck = runner.deck("model_tone", "model_tone.sp", model_values, transistors=False)
+        deck = runner.deck("model_tone", "model_tone.sp", values, transistors=False)
         deck.write_text(deck.read_text().replace(".end\n", card + ".end\n"))
         runner.run(deck)
         running = read_transient(folder / "model_tone.txt", names, 200e-9, 500e-9)
         outp_running = mean(running["time"], (running["v(nmix#outp)"] + running["v(nmix#outn)"]) / 2, 200e-9, 500e-9)
     vbp_running = mean(running["time"], running["v(nmix#vbp)"], 200e-9, 500e-9)
-    model = tone_figures(folder / "model_tone.txt", MODEL_SECTIONS)
+    return tone_figures(folder / "model_tone.txt", MODEL_SECTIONS), card, vbp_running, outp_running
+
+
+def run_model(runner, parameters, bias, vdd):
+    """The model's tone, two-tone and frozen-noise runs, and their figures."""
+    folder = runner.folder
+    values = model_values(vdd)
+    model, card, vbp_running, outp_running = model_tone(runner, parameters, values)
 
     levels = []
     for index, dbm in enumerate(TWO_TONE_DBM):
@@ -258,21 +273,15 @@ def run_model(runner, parameters, bias, vdd):
                       f"tran 20p {TWO_TONE_END:.6g} 0 20p\n"
                       f"wrdata two_tone_{index}.txt v(ifp) v(ifn)")
     deck = runner.deck("model_two_tone", "model_two_tone.sp",
-                       {**model_values, "levels": "\n".join(levels)}, transistors=False)
+                       {**values, "levels": "\n".join(levels)}, transistors=False)
     deck.write_text(deck.read_text().replace(".end\n", card + ".end\n"))
     runner.run(deck)
-    fundamentals, intermods = [], []
-    for index in range(len(TWO_TONE_DBM)):
-        columns = read_transient(folder / f"two_tone_{index}.txt", ["v(ifp)", "v(ifn)"],
-                                 TWO_TONE_START, TWO_TONE_END - TWO_TONE_START)
-        tones, products_ = products(columns["time"], columns["v(ifp)"] - columns["v(ifn)"], *TWO_TONE_IF,
-                                    TWO_TONE_START, TWO_TONE_END - TWO_TONE_START)
-        fundamentals.append(tones)
-        intermods.append(products_)
-    linearity = intercept(TWO_TONE_DBM, fundamentals, intermods)
+    files = [folder / f"two_tone_{index}.txt" for index in range(len(TWO_TONE_DBM))]
+    linearity = stepped_runs(files, TWO_TONE_DBM, "v(ifp)", "v(ifn)", *TWO_TONE_IF,
+                             TWO_TONE_START, TWO_TONE_END - TWO_TONE_START)
 
     frozen = fit.model_card("pictrio_frozen", parameters, frozen=1, vbp_hold=vbp_running, outp_hold=outp_running)
-    deck = runner.deck("model_noise", "model_noise.sp", model_values, transistors=False)
+    deck = runner.deck("model_noise", "model_noise.sp", values, transistors=False)
     deck.write_text(deck.read_text().replace(".end\n", frozen + ".end\n"))
     text = runner.run(deck)
     onoise = [float(value) for value in re.findall(r"^frozen \d+ onoise = (\S+)\s*$", text, re.MULTILINE)]
@@ -285,11 +294,36 @@ def run_model(runner, parameters, bias, vdd):
             "vbp_running": vbp_running, "outp_running": outp_running}
 
 
+def lo_sweep(runner, parameters, vdd):
+    """Model gain at each LO power, with the LO swing fitted at that power."""
+    levels = []
+    for index, dbm in enumerate(LO_SWEEP_DBM):
+        levels.append(f"alterparam alo = {side_amplitude(dbm):.9g}\nreset\n"
+                      f"tran 5p 25n 0 5p\n"
+                      f"wrdata lo_swing_{index}.txt v(lop) v(xdut.xcore.gla)")
+    runner.run(runner.deck("lo_swing", "lo_swing.sp", {"vdd": f"{vdd:.6g}", "levels": "\n".join(levels)}, top=True))
+
+    figures = {}
+    for index, dbm in enumerate(LO_SWEEP_DBM):
+        lo = read_transient(runner.folder / f"lo_swing_{index}.txt", ["v(lop)", "v(xdut.xcore.gla)"], 11.2e-9, 20 / 1.45e9)
+        swing = fit.fit_lo_swing(lo["time"], lo["v(lop)"], lo["v(xdut.xcore.gla)"], 1.45e9, 11.2e-9, 20 / 1.45e9)
+        stepped = {**parameters, "lo_amp": swing["lo_amp"], "lo_lim": swing["lo_lim"]}
+        model, *_ = model_tone(runner, stepped, model_values(vdd, side_amplitude(dbm)))
+        name = f"m{-dbm}" if dbm < 0 else f"p{dbm}" if dbm > 0 else "0"
+        figures[f"gain_lo_{name}_db"] = model["gain_db"]
+        figures[f"lo_amp_{name}_v"] = swing["lo_amp"]
+    return figures
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Pictrio model fit and model runs at one corner.")
+    parser.add_argument("--sweeps", action="store_true",
+                        help="model gain against LO power in place of the transistor transient")
+    options = parser.parse_args(arguments)
     environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST", "VDD", "TEMP")}
     missing = [name for name, value in environment.items() if not value]
     if missing:
@@ -306,8 +340,9 @@ def main():
 
     try:
         # transistor transient first, alongside the rest
-        transistor = runner.start(transistor_deck(folder / "transistor", runner.header, runner.netlist),
-                                  folder / "transistor")
+        if not options.sweeps:
+            transistor = runner.start(transistor_deck(folder / "transistor", runner.header, runner.netlist),
+                                      folder / "transistor")
 
         # blocks at the operating point: bias, small-signal parts, LO swing
         text = runner.run(runner.deck("blocks", "blocks.sp", {}, top=True))
@@ -327,9 +362,12 @@ def main():
 
         results = run_model(runner, parameters, bias, vdd)
 
-        # transistor gain from the same transient as conversion_gain
-        runner.wait(transistor)
-        reference = tone_figures(folder / "transistor" / "tone.txt", TRANSISTOR_SECTIONS)
+        # LO sweep, or the transistor gain of the conversion_gain transient
+        if options.sweeps:
+            figures.update(lo_sweep(runner, parameters, vdd))
+        else:
+            runner.wait(transistor)
+            reference = tone_figures(folder / "transistor" / "tone.txt", TRANSISTOR_SECTIONS)
     except (BenchError, MeasureError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
@@ -344,10 +382,16 @@ def main():
     figures.update({
         "lo_amp_v": swing["lo_amp"], "lo_lim_v": swing["lo_lim"], "cn_ff": 1e15 * small["cn"],
         "vbp_running_v": results["vbp_running"],
-        "model_gain_db": model["gain_db"], "transistor_gain_db": reference["gain_db"],
-        "model_core_db": model["core_gain_db"], "transistor_core_db": reference["core_gain_db"],
-        "model_node_min_v": model["node_min_v"], "transistor_node_min_v": reference["node_min_v"],
-        "gain_error_db": model["gain_db"] - reference["gain_db"],
+        "model_gain_db": model["gain_db"], "model_core_db": model["core_gain_db"],
+        "model_node_min_v": model["node_min_v"],
+    })
+    if not options.sweeps:
+        figures.update({
+            "transistor_gain_db": reference["gain_db"], "transistor_core_db": reference["core_gain_db"],
+            "transistor_node_min_v": reference["node_min_v"],
+            "gain_error_db": model["gain_db"] - reference["gain_db"],
+        })
+    figures.update({
         "iip3_dbm": linearity["iip3_dbm"], "iip3_spread_db": linearity["iip3_spread_db"],
         "im3_slope": linearity["im3_slope"], "fundamental_slope": linearity["fundamental_slope"],
         "nf_ssb_db": results["nf"], "cpu_s": runner.seconds,

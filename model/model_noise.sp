@@ -26,7 +26,7 @@ pre_osdi %(osdi)s
 set num_threads=1
 set instant = 0
 while $instant lt 16
-  let level = 0.4472*sin(2*pi*$instant/16)
+  let level = %(lo)s*sin(2*pi*$instant/16)
   alter vlop dc = $&level
   let level = -level
   alter vlon dc = $&level

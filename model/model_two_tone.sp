@@ -15,8 +15,8 @@ vrfn1 srcn midn dc 0 sin(0 {-atone} 1.452g)
 vrfn2 midn 0    dc 0 sin(0 {-atone} 1.453g)
 rrfp srcp rfp 50
 rrfn srcn rfn 50
-vlop lsp 0 dc 0 sin(0 0.4472 1.45g)
-vlon lsn 0 dc 0 sin(0 -0.4472 1.45g)
+vlop lsp 0 dc 0 sin(0 %(lo)s 1.45g)
+vlon lsn 0 dc 0 sin(0 -%(lo)s 1.45g)
 rlop lsp lop 50
 rlon lsn lon 50
 nmix vdd 0 en rfp rfn lop lon ifp ifn pictrio_fit

@@ -49,7 +49,7 @@ PASS, with its largest section node at 105 fF against 200 fF, and the transcondu
 
 ## Set-up
 
-The project needs ngspice, xschem, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy,
+The project needs ngspice, xschem, OpenVAF, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy,
 scipy and pytest, and the sign-off command `signoff`, which judges every figure against
 the locked limits. Only a last line of SIGNOFF PASS from `signoff` is signed off. While
 rows stay open it ends in SIGNOFF OPEN, and each open row is listed with its reason in
