@@ -72,12 +72,18 @@ alterparam ic5=$&mean5
 alterparam ic6=$&mean6
 reset
 
-* Measured passes, window 200 ns to 1200 ns, at -50 dBm and -40 dBm a
-* tone. The products sit near 16 uV at -50 dBm, so the tolerance is
-* tightened to keep the solver's own error well below them.
+* Measured passes, window 200 ns to 1200 ns, with the RF idle and at
+* -50 dBm and -40 dBm a tone. The products sit near 16 uV at -50 dBm, so
+* the tolerance is tightened to keep the solver's own error well below
+* them. The IF drifts by millivolts over the window, and the idle pass
+* lets the measurement take that drift off the low bins.
 option reltol=1e-5 vntol=1e-9 abstol=1e-14
 set wr_singlescale
 set wr_vecnames
+tran 20p 1200n 0 20p
+let simt = {$simplot}.simt + time[length(time)-1]
+set simplot = $curplot
+wrdata two_tone_idle.txt v(ifp) v(ifn)
 alterparam arf=2.5149m
 reset
 tran 20p 1200n 0 20p

@@ -38,11 +38,14 @@ def side_amplitude(dbm, side_resistance=SIDE_RESISTANCE):
     return math.sqrt(1e-3 * 10 ** (dbm / 10) * 8 * 2 * side_resistance) / 2
 
 
-def products(time, values, f_first, f_second, start, length):
+def products(time, values, f_first, f_second, start, length, reference=None):
     """Amplitudes of both fundamentals and both third-order products.
 
     The IF tones are at f_first and f_second, and the products at
     2 f_first - f_second and 2 f_second - f_first, which must both be positive.
+    reference, a (time, values) pair of the same run with the RF idle, has
+    its complex amplitudes taken off first, which removes the drift of the
+    output over the window from the low bins.
     """
     low, high = sorted((f_first, f_second))
     if high == low:
@@ -50,8 +53,15 @@ def products(time, values, f_first, f_second, start, length):
     lower_product, upper_product = 2 * low - high, 2 * high - low
     if lower_product <= 0:
         raise MeasureError(f"the lower third-order product falls at {lower_product:.6g} Hz, not above zero")
-    fundamentals = [abs(amplitude(time, values, f, start, length)) for f in (low, high)]
-    intermods = [abs(amplitude(time, values, f, start, length)) for f in (lower_product, upper_product)]
+
+    def tone(frequency):
+        value = amplitude(time, values, frequency, start, length)
+        if reference is not None:
+            value = value - amplitude(*reference, frequency, start, length)
+        return abs(value)
+
+    fundamentals = [tone(f) for f in (low, high)]
+    intermods = [tone(f) for f in (lower_product, upper_product)]
     return fundamentals, intermods
 
 
@@ -87,15 +97,22 @@ def intercept(levels_dbm, fundamentals, intermods):
     }
 
 
-def stepped_runs(paths, levels_dbm, positive, negative, f_first, f_second, start, length):
-    """Intercept of stepped two-tone files, one a level, differential output."""
+def stepped_runs(paths, levels_dbm, positive, negative, f_first, f_second, start, length, idle=None):
+    """Intercept of stepped two-tone files, one a level, differential output.
+
+    idle is the file of the same run with the RF idle, or None.
+    """
     if len(paths) != len(levels_dbm):
         raise MeasureError(f"{len(paths)} files for {len(levels_dbm)} levels")
+    reference = None
+    if idle is not None:
+        columns = read_transient(idle, [positive, negative], start, length)
+        reference = (columns["time"], columns[positive] - columns[negative])
     fundamentals, intermods = [], []
     for path in paths:
         columns = read_transient(path, [positive, negative], start, length)
         tones, third = products(columns["time"], columns[positive] - columns[negative],
-                                f_first, f_second, start, length)
+                                f_first, f_second, start, length, reference)
         fundamentals.append(tones)
         intermods.append(third)
     return intercept(levels_dbm, fundamentals, intermods)
@@ -107,12 +124,13 @@ def main(arguments=None):
     parser.add_argument("--levels", nargs="+", type=float, required=True, help="available power a tone, dBm")
     parser.add_argument("--tones", nargs=2, type=float, default=[2e6, 3e6], help="IF tones, Hz")
     parser.add_argument("--out", nargs=2, default=["v(ifp)", "v(ifn)"], help="output columns")
+    parser.add_argument("--idle", help="wrdata file of the same run with the RF idle")
     parser.add_argument("--start", type=float, default=200e-9)
     parser.add_argument("--length", type=float, default=1e-6)
     options = parser.parse_args(arguments)
     try:
         figures = stepped_runs(options.files, options.levels, *options.out, *options.tones,
-                               options.start, options.length)
+                               options.start, options.length, options.idle)
     except MeasureError as error:
         print(f"intercept: {error}", file=sys.stderr)
         return 1

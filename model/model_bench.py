@@ -267,7 +267,8 @@ def run_model(runner, parameters, bias, vdd):
     values = model_values(vdd)
     model, card, vbp_running, outp_running = model_tone(runner, parameters, values)
 
-    levels = []
+    levels = [f"alterparam atone = 0\nreset\ntran 20p {TWO_TONE_END:.6g} 0 20p\n"
+              f"wrdata two_tone_idle.txt v(ifp) v(ifn)"]
     for index, dbm in enumerate(TWO_TONE_DBM):
         levels.append(f"alterparam atone = {side_amplitude(dbm):.9g}\nreset\n"
                       f"tran 20p {TWO_TONE_END:.6g} 0 20p\n"
@@ -278,7 +279,7 @@ def run_model(runner, parameters, bias, vdd):
     runner.run(deck)
     files = [folder / f"two_tone_{index}.txt" for index in range(len(TWO_TONE_DBM))]
     linearity = stepped_runs(files, TWO_TONE_DBM, "v(ifp)", "v(ifn)", *TWO_TONE_IF,
-                             TWO_TONE_START, TWO_TONE_END - TWO_TONE_START)
+                             TWO_TONE_START, TWO_TONE_END - TWO_TONE_START, folder / "two_tone_idle.txt")
 
     frozen = fit.model_card("pictrio_frozen", parameters, frozen=1, vbp_hold=vbp_running, outp_hold=outp_running)
     deck = runner.deck("model_noise", "model_noise.sp", values, transistors=False)

@@ -175,3 +175,46 @@ def test_intercept_needs_ten_db_of_levels():
 def test_intercept_rejects_a_missing_product():
     with pytest.raises(MeasureError):
         intercept.intercept([-45, -35], [[1, 1], [3, 3]], [[0, 1e-4], [1e-3, 1e-3]])
+
+
+def test_intercept_takes_off_the_idle_drift():
+    # a 20 mV ramp over the window lands in the 1 MHz product bin and the
+    # tone bins; the idle run of the same drift takes it off again
+    time = np.linspace(0, 1.2e-6, 60001)
+    drift = 0.02 * time / 1.2e-6
+    levels = [-65, -55]
+    runs = [two_tone(9.0, -18.0, dbm, time) + drift for dbm in levels]
+    fundamentals, intermods = [], []
+    for values in runs:
+        tones, products = intercept.products(time, values, 2e6, 3e6, 200e-9, 1e-6, (time, drift))
+        fundamentals.append(tones)
+        intermods.append(products)
+    result = intercept.intercept(levels, fundamentals, intermods)
+    assert result["iip3_dbm"] == pytest.approx(-18.0, abs=0.01)
+    assert result["im3_slope"] == pytest.approx(3, abs=0.01)
+
+    fundamentals, intermods = [], []
+    for values in runs:
+        tones, products = intercept.products(time, values, 2e6, 3e6, 200e-9, 1e-6)
+        fundamentals.append(tones)
+        intermods.append(products)
+    assert intercept.intercept(levels, fundamentals, intermods)["im3_slope"] < 2.5
+
+
+def test_intercept_from_files_with_idle_run(tmp_path):
+    time = np.linspace(0, 1.2e-6, 60001)
+    drift = 0.01 * np.sin(2 * np.pi * 0.3e6 * time)
+    levels = [-65, -60, -55]
+    paths = []
+    for index, dbm in enumerate(levels):
+        path = tmp_path / f"two_tone_{index}.txt"
+        values = two_tone(9.0, -18.0, dbm, time) + drift
+        np.savetxt(path, np.column_stack([time, values / 2 + 0.5, -values / 2 + 0.5]),
+                   header="time v(ifp) v(ifn)", comments="")
+        paths.append(path)
+    idle = tmp_path / "two_tone_idle.txt"
+    np.savetxt(idle, np.column_stack([time, drift / 2 + 0.5, -drift / 2 + 0.5]), header="time v(ifp) v(ifn)", comments="")
+    result = intercept.stepped_runs(paths, levels, "v(ifp)", "v(ifn)", 2e6, 3e6, 200e-9, 1e-6, idle)
+    assert result["iip3_dbm"] == pytest.approx(-18.0, abs=0.01)
+    with pytest.raises(MeasureError):
+        intercept.stepped_runs(paths, levels, "v(ifp)", "v(ifn)", 2e6, 3e6, 200e-9, 1e-6, tmp_path / "missing.txt")
