@@ -837,12 +837,14 @@ benches at ss 85 C and 1.44 V were stopped unfinished to leave the machine to th
 ================================
 
 layout/transconductor.tcl draws the block with the kit's generators. The PMOS pairs are
-two 9 um fingers each (dummy 1 2 3 4 4 3 2 1 dummy), the NMOS pairs one 5 um finger each
+two 9 um fingers each (dummy 2 3 1 4 4 1 3 2 dummy), the NMOS pairs one 5 um finger each
 (dummy 1 3 4 2 dummy, so the OUTP and OUTN centroids coincide but each pair is not a
 full common centroid), the sinks dummy A B B A A B B A dummy, and the diode loads single
-fingers side by side. Each filter resistor is eight straight 26.6 um segments joined on
-metal1. The block measures 128.8 x 161.3 um, 20770 um2, with zero DRC errors and an LVS
-match (signoff run of signoff/transconductor.toml).
+fingers side by side. Each filter resistor is seven straight 30.4 um segments joined on
+metal1, hung beside the pair rows. The coupling MIMs sit in two rows over the pair rows,
+one column a section, with the PMOS gate MIMs on top. The block measures 121.1 x 165.7 um,
+20073 um2, with zero DRC errors and an LVS match (signoff run of
+signoff/transconductor.toml).
 
 10.1 Failures on the way
 ------------------------
@@ -865,7 +867,73 @@ neighbours along long metal3 spines from the coupling MIMs. Together with the 10
 the drawn core this is over the 0.2 pF section budget, so the row stays pending and the
 floor plan must put each pair under its own coupling MIMs.
 
-10.3 Extracted transconductor in the top benches
+10.3 Pairs under the coupling MIMs
+----------------------------------
+
+The second floor plan put the pair rows right under the coupling MIMs, so that each gate
+net is a MIM plate, one short spine and one bus, and hung the filter resistors beside the
+rows. The load fell to 69.0 fF to 71.4 fF at tt, 80.1 fF at ff 85 C and 57.7 fF at
+ss -20 C (signoff run of the transconductor configuration, extracted), against 45.0 fF
+and 53.1 fF on the schematic. The block measured 124.8 x 164.4 um. The MIM bottom plates,
+on metal3, put 9.8 fF on each PMOS gate and 5.9 fF on each NMOS gate, and the top plates
+3.5 fF on the node.
+
+10.4 Metal4 coupling MIMs
+-------------------------
+
+The coupling MIMs became sky130_fd_pr__cap_mim_m3_2 in the layout and the schematic, with
+the same value per area, the gate on the metal4 bottom plate and the node on metal5. The
+load read 69.0 fF to 71.5 fF at tt (signoff sim pair_input, extracted), no better. The
+metal4 plate saved under 1 fF a gate, but the generator's bottom plate contact, a metal5
+strip on a via4 row, added its own load and coupled each PMOS gate to the next section's
+node, and the 1.6 um metal5 spacing forced a 25.5 um column pitch and longer gate buses.
+
+10.5 Plate orientation
+----------------------
+
+A capacitance on a gate reaches the node through the coupling MIM, so at tt it counts
+0.88 of the same capacitance on the node (10 fF added to gp1, gn1 or C1 of the extracted
+netlist raised the load by 8.84 fF, 8.83 fF and 10.00 fF). Putting the lower-parasitic
+top plate on the gate side therefore moves the larger bottom-plate load onto the node.
+Moving the 6.7 fF and 4.0 fF of the metal4 plates from the gates to the node in the
+extracted netlist of note 10.6 raised the largest load from 69.8 fF to 70.8 fF, so this
+orientation was not drawn.
+
+10.6 Trimmed plates and shorter gate buses
+------------------------------------------
+
+The script now erases the generator's bottom plate contact and the plate beyond 0.4 um of
+the MIM, since the gate taps the plate from below on a metal4 tab, and the column pitch
+went back down to 22.5 um. Nothing is drawn under the gate plates. The load reads
+68.3 fF to 69.8 fF at tt, 78.6 fF at ff 85 C, 65.0 fF at ss 85 C and 56.0 fF at
+ss -20 C (signoff run of the transconductor configuration, extracted), and the block
+measures 121.1 x 165.7 um. A wider gate bus pitch (2.5 um against 1.5 um) read 70.9 fF
+and was dropped.
+
+The extracted netlist of section 4 at tt, with groups of its wiring capacitors removed,
+splits the 69.8 fF as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Load
+   * - Devices alone
+     - 41.1 fF
+   * - Gate nets to VSS
+     - 18.0 fF
+   * - Gate nets to other gates, VDD and the outputs
+     - 5.1 fF
+   * - Node wiring
+     - 5.1 fF
+
+The metal4 plates alone carry 6.7 fF (PMOS) and 4.0 fF (NMOS) to the substrate by
+Magic's area and fringe coefficients, about 9.4 fF at the node. The 50 fF row, 5 fF over
+the schematic, is therefore out of reach by wiring with the present 0.4 pF and 0.8 pF
+couplings. Smaller couplings would cut the plate load in proportion, at the cost of the
+gate divider, and the work on this row stops here with the figures above.
+
+10.7 Extracted transconductor in the top benches
 ------------------------------------------------
 
 The steady-state search reads the pair bias devices by their schematic instance names,
@@ -901,6 +969,98 @@ the section-node finding is closed. It also read gate_error_mv up to 82.8 mV at 
 and 1.26 V, against 20.6 mV before the core change: the gates in the measured window sit
 far from their searched state, and this start is not yet trusted (pending
 gate_window_error).
+
+11.1 Slow nodes in the frozen states
+------------------------------------
+
+In each frozen operating point the SECM filter capacitor is open, so SECM followed the
+instant's own section mean rather than the mean over the LO cycle, and the SETTLE window
+in bias saw an error of up to several tens of millivolts. At ss 85 C SETTLE went high at
+about 10 of the 16 instants, closed the follower-gate settle switches and shorted part of
+the noise at the follower gates, so the estimate read low. The noise deck now holds
+SETTLE, SECM and VBP at their samples through 1 H inductors like the other held nodes,
+and includes them in the hold-miss check. With the extracted mixer core the estimate
+rose from 12.02 dB to 13.27 dB at tt, from 13.93 dB to 14.81 dB at ss -20 C and from
+15.25 dB to 16.00 dB at ss 85 C (signoff sim noise at each corner, schematic elsewhere).
+The schematic core gives 14.01 dB at ss 85 C on the corrected deck, so extraction costs
+about 2 dB there: the tone gain falls by 0.63 dB and the summed instant noise rises by
+1.43 dB, with the PMOS-gate LO swing down from 0.80 V to 0.74 V and VBP up from 0.256 V to
+0.304 V.
+
+Per-device .noise at the noisiest instants at ss 85 C (instants 1 and 9, scratch copies
+of the corrected deck) gives 88 % to 92 % of the output noise to the four RF devices,
+which share it equally, and about 8 % to the transconductor. These are the instants at
+which a section node falls through about 0.65 V with its PMOS load nearly cut off, so the
+node's 2 MHz impedance is set by the RF device's output resistance rather than by the
+load. The RF signal at the node is limited by Cn, so the signal does not grow with that
+impedance, and the average over instants is dominated by the few near cut-off.
+
+11.2 Attempts on the noise at ss 85 C
+-------------------------------------
+
+The noise row needs about 1 dB more at ss 85 C with the extracted core. The attempts
+below were run on the corrected deck of note 11.1 unless stated, each against the
+16.00 dB of the unchanged design (signoff sim noise --corner ss_hot, extracted core,
+schematic elsewhere). The source-referred gain and the mean instant noise are read from
+the same run's tone and noise files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Estimate
+     - Gain from the source
+     - Mean output noise
+   * - unchanged design
+     - 16.00 dB
+     - 17.41 dB
+     - 3.34e-15 V2/Hz
+   * - 1. filter-node capacitors removed (note 11, deck before note 11.1)
+     - 15.06 dB against 15.25 dB
+     -
+     -
+   * - 2. 4 kohm from each section node to VDD beside its load
+     - 15.74 dB
+     - 16.17 dB
+     - 2.36e-15 V2/Hz
+   * - 2. the same with 2 kohm
+     - 16.19 dB
+     - 14.94 dB
+     - 1.98e-15 V2/Hz
+   * - 3. load-loop drop smaller (RSREF 10 um)
+     - 16.06 dB
+     - 17.20 dB
+     - 3.23e-15 V2/Hz
+   * - 3. load-loop drop larger (RSREF 22 um)
+     - 15.99 dB
+     - 17.58 dB
+     - 3.46e-15 V2/Hz
+
+A fourth set changed the loads and the LO coupling on the schematic core (scratch
+netlists, corrected deck, against 14.01 dB for the unchanged schematic core): PMOS loads
+of 120/0.35 with doubled LO capacitors gave 13.67 dB but 14.36 mW at ff 85 C and 1.44 V,
+doubled LO capacitors alone gave 14.68 dB, and 90/0.35 loads with a 27 um by 27 um LO
+capacitor gave 14.01 dB.
+
+A fifth run measured the lever that extraction moved: the schematic core with its
+section-node wire estimate raised from 15 fF to 48 fF (about what the extracted core
+shows) gave 15.12 dB at ss 85 C against 14.01 dB, with a source-referred gain of
+18.11 dB. The section node capacitance alone accounts for about 1.1 dB of the 2 dB
+that extraction costs. A layout run with smaller LO capacitors in the drawn core gave
+the same figures as the unchanged core; its extracted netlist still showed the old
+capacitor size, so that run tested nothing and is not counted. Turning the RF and LO
+capacitors over, so that their metal3 bottom plates sit on the pin side rather than on
+the gate side, was not tried.
+
+The shunt resistor floors the section node's impedance at the near cut-off instants,
+which is where note 11.1 places the noise, but the output noise falls only about 0.3 dB
+faster than the square of the gain, because the same shunt dilutes the load's LO
+modulation. The drop moves gain and noise together. A stronger LO swing at the load
+gates makes the load cut off harder and raises the estimate. None of these changes buys
+the missing 1 dB without spending the gain or power margin, so the row stays listed with
+16.00 dB at ss 85 C as the design's figure. What is left is the cost of extraction
+(about 2 dB at ss 85 C, note 11.1): the section node capacitance and the gate wiring of
+the drawn core, which a tighter core floor plan would recover first.
 
 12. CI time
 ===========
