@@ -27,9 +27,8 @@ from model import fit
 MODEL = ROOT / "model"
 OSDI  = ROOT / "build" / "model" / "pictrio.osdi"
 
-# Two-tone levels, dBm available per tone. Above -55 dBm higher-order terms
-# of the pairs bend the product slope below 2.9, and below -65 dBm the
-# products (about 10 nV) come within 10 dB of the solver's floor.
+# Two-tone levels, dBm available per tone, low enough for the third-order
+# term alone to set the products at every corner
 TWO_TONE_DBM = [-65, -60, -55]
 
 # LO at 0 dBm available, peak EMF a side, as in the conversion_gain bench

@@ -24,7 +24,10 @@ rlp  ifp 0 10k
 rln  ifn 0 10k
 clp  ifp 0 1p
 cln  ifn 0 1p
-.options reltol=1e-5 abstol=1e-14 vntol=1e-9
+* The products at -65 dBm sit near -150 dBV, so the tolerance is ten times
+* tighter than in the tone run. At reltol=1e-5 the solver's own error came
+* within 10 dB of them at ss 85 C and bent the slope.
+.options reltol=1e-6 abstol=1e-15 vntol=1e-10
 
 .control
 pre_osdi %(osdi)s
