@@ -73,10 +73,11 @@ alterparam ic6=$&mean6
 reset
 
 * Measured passes, window 200 ns to 1200 ns, with the RF idle and at
-* -50 dBm and -40 dBm a tone. The products sit near 16 uV at -50 dBm, so
-* the tolerance is tightened to keep the solver's own error well below
+* -40, -35 and -30 dBm a tone. The products sit near 0.2 mV at -40 dBm,
+* so the tolerance is tightened to keep the solver's own error well below
 * them. The IF drifts by millivolts over the window, and the idle pass
-* lets the measurement take that drift off the low bins.
+* lets the measurement take that drift off the low bins. Below -40 dBm the
+* drift left in those bins (up to 50 uV) comes within 10 dB of the products.
 option reltol=1e-5 vntol=1e-9 abstol=1e-14
 set wr_singlescale
 set wr_vecnames
@@ -84,7 +85,7 @@ tran 20p 1200n 0 20p
 let simt = {$simplot}.simt + time[length(time)-1]
 set simplot = $curplot
 wrdata two_tone_idle.txt v(ifp) v(ifn)
-alterparam arf=2.5149m
+alterparam arf=4.4721m
 reset
 tran 20p 1200n 0 20p
 let simt = {$simplot}.simt + time[length(time)-1]
@@ -94,9 +95,15 @@ alterparam arf=7.9527m
 reset
 tran 20p 1200n 0 20p
 let simt = {$simplot}.simt + time[length(time)-1]
+set simplot = $curplot
+wrdata two_tone_1.txt v(ifp) v(ifn)
+alterparam arf=14.142m
+reset
+tran 20p 1200n 0 20p
+let simt = {$simplot}.simt + time[length(time)-1]
 let sim_time_ns = simt*1e9
 print sim_time_ns
-wrdata two_tone_1.txt v(ifp) v(ifn)
+wrdata two_tone_2.txt v(ifp) v(ifn)
 .endc
 
 .end
