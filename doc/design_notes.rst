@@ -1080,3 +1080,352 @@ The enable bench takes a parameter rising. With rising=0 it runs only the EN-low
 transient, about 40 s, and the off-current rows ask for it at every corner (0.0064 uA at
 ss 85 C, signoff sim). The EN-rising run now prints its own 5 us of simulated time.
 
+
+13. Model and intercept
+=======================
+
+The model bench fits the Verilog-A model from block sweeps of the corner's own netlists,
+runs it, and runs the conversion_gain transient on transistors beside it for the gain
+error. The table gives its figures after the merge that put the extracted transconductor
+into the top benches (signoff sim signoff/pictrio.toml model, one corner a run, at 0fd8076,
+with tt and ss 85 C at its parent 8c0a0a4, which differs only in a fault patch). The
+intercept and the first noise row are model figures, and the transistor gain comes from
+the extracted mixer core and transconductor, with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss -20 C
+     - ss 85 C
+     - ff 85 C
+   * - Model gain
+     - 18.60 dB
+     - 20.41 dB
+     - 17.87 dB
+     - 14.65 dB
+   * - Transistor gain
+     - 18.15 dB
+     - 20.49 dB
+     - 17.78 dB
+     - 13.59 dB
+   * - Gain error (model_gain_error)
+     - +0.45 dB
+     - -0.07 dB
+     - +0.09 dB
+     - +1.06 dB
+   * - IIP3, model (iip3)
+     - -13.21 dBm
+     - -13.42 dBm
+     - -14.62 dBm
+     - -8.26 dBm
+   * - Product slope over -65 dBm to -55 dBm
+     - 3.02
+     - 2.98
+     - 3.04
+     - 3.11
+   * - Noise estimate, model
+     - 8.15 dB
+     - 9.44 dB
+     - 8.27 dB
+     - 9.16 dB
+   * - Noise estimate, transistors (signoff sim noise, same tree)
+     - 14.64 dB
+     - not run
+     - not run
+     - not run
+   * - Wall time
+     - 3 min 10 s
+     - 3 min 14 s
+     - 3 min 13 s
+     - 3 min 13 s
+   * - CPU time
+     - 3.9 core-minutes
+     - 3.9 core-minutes
+     - 3.8 core-minutes
+     - 3.9 core-minutes
+
+The bench keeps two ngspice runs going at once, the transistor transient beside the
+fit and the model runs, which take about one minute of the three. The four corners cost
+about 15.5 core-minutes of CI, so nothing was cut. The gain error is met at three corners
+and missed at ff 85 C (note 13.6).
+
+The model's noise estimate is 6.5 dB below the transistor estimate at tt and does
+not stand in for the noise row. Its sources are the channel noise of the RF devices, the
+loads, the pairs and the diode loads (gamma of 1) and the load resistor. It has none of
+the pair gate filter resistors, settle switches, bias lines or LO buffer, so it did not
+follow the transistor estimate at tt from 12.02 dB (clean-clone CI run at d07b072) to
+14.64 dB over the merges that brought in the extracted transconductor.
+
+13.1 Two-tone tolerance
+-----------------------
+
+The products at -65 dBm a tone sit near -150 dBV at the IF pins. With the tone run's
+tolerance (reltol 1e-5) the model read a product slope of 2.91 and a spread of 0.58 dB
+between the levels at ss 85 C, and -14.81 dBm. With reltol 1e-6, abstol 1e-15 and vntol
+1e-10 the same fit reads 3.04, 0.19 dB and -14.62 dBm (scratch reruns of the model runs
+on the fit of the bench run), so the two-tone deck keeps the tighter setting.
+
+13.2 Gain against LO power and intercept at every corner
+--------------------------------------------------------
+
+The table gives the model gain with the LO swing fitted again at each LO power, and the
+model intercept at 0 dBm (make model_sweeps at 8c0a0a4, model fitted on the extracted
+mixer core and transconductor).
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO power
+     - tt
+     - ss -20 C
+     - ss 85 C
+     - ff 85 C
+   * - -6 dBm
+     - 17.57 dB
+     - 17.36 dB
+     - 16.57 dB
+     - 13.60 dB
+   * - -5 dBm
+     - 17.80 dB
+     - 18.07 dB
+     - 16.92 dB
+     - 13.86 dB
+   * - -4 dBm
+     - 18.00 dB
+     - 18.68 dB
+     - 17.20 dB
+     - 14.08 dB
+   * - -3 dBm
+     - 18.19 dB
+     - 19.22 dB
+     - 17.44 dB
+     - 14.26 dB
+   * - -2 dBm
+     - 18.35 dB
+     - 19.68 dB
+     - 17.62 dB
+     - 14.42 dB
+   * - -1 dBm
+     - 18.49 dB
+     - 20.08 dB
+     - 17.76 dB
+     - 14.54 dB
+   * - 0 dBm
+     - 18.60 dB
+     - 20.41 dB
+     - 17.87 dB
+     - 14.65 dB
+   * - +1 dBm
+     - 18.69 dB
+     - 20.67 dB
+     - 17.96 dB
+     - 14.74 dB
+   * - +2 dBm
+     - 18.76 dB
+     - 20.85 dB
+     - 18.03 dB
+     - 14.82 dB
+   * - +3 dBm
+     - 18.81 dB
+     - 20.96 dB
+     - 18.09 dB
+     - 14.89 dB
+   * - IIP3 at 0 dBm
+     - -13.21 dBm
+     - -13.42 dBm
+     - -14.62 dBm
+     - -8.26 dBm
+   * - Product slope
+     - 3.02
+     - 2.98
+     - 3.04
+     - 3.11
+
+The gain stays above 10 dB down to -6 dBm of LO at every corner and moves by at most
+3.6 dB (ss -20 C) over the 9 dB of LO power. The intercept misses -8 dBm at every corner,
+by 0.26 dB at ff 85 C and by 6.6 dB at ss 85 C.
+
+13.3 Stage that sets the intercept
+----------------------------------
+
+Each stage's nonlinearity was nulled in turn in scratch copies of the tt fit. A nulled
+stage keeps its fitted value and slope at the operating point and loses every higher
+term: the follower and diode curves about their running bias, the pair surfaces about
+VGN or VGP and the running OUTP level, and the RF device surface in its gate about VBN,
+with its drain dependence kept so that the section still mixes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case at tt
+     - Model IIP3
+     - Model gain
+   * - fitted model
+     - -13.21 dBm
+     - 18.60 dB
+   * - follower linear
+     - -13.21 dBm
+     - 18.58 dB
+   * - diode loads linear
+     - -11.19 dBm
+     - 18.66 dB
+   * - pairs linear in gate and OUTP
+     - -10.93 dBm
+     - 19.58 dB
+   * - pairs linear in gate only
+     - -12.71 dBm
+     - 19.57 dB
+   * - RF devices linear in gate
+     - -12.82 dBm
+     - 18.61 dB
+   * - only the pairs nonlinear
+     - -10.52 dBm
+     - 18.65 dB
+   * - only the diode loads nonlinear
+     - -10.13 dBm
+     - 19.58 dB
+   * - only the core nonlinear
+     - -6.56 dBm
+     - 19.62 dB
+   * - only the section nodes nonlinear (RF gate linear too)
+     - -4.19 dBm
+     - 19.64 dB
+
+The back end sets the intercept. The pairs and the diode loads each give about -10 dBm
+alone, the core -6.6 dBm, and the follower nothing that the bench resolves. Added as
+reciprocal intercepts, the three predict -14.1 dBm against the -13.2 dBm of the whole
+model, so their products add nearly in phase. Most of the pairs' share comes through
+their dependence on OUTP, which with the diode loads is the nonlinear conductance at
+the IF node, and not through the LO ripple at their gates. With the core as it is, the
+pairs and the diode loads would each need -5 dBm or better for the cascade to meet
+-8 dBm.
+
+The figure depends strongly on where OUTP sits. Its common mode is set by the small net
+current of the pairs into diode loads of about 0.12 mS a node, so a 1 mV shift of VGN or
+VGP moves OUTP by 4 mV to 5 mV. Steps of 30 mV and 60 mV on VGN and VGP in the model moved
+OUTP from 0.19 V to 1.00 V, and where the product slope stayed near 3 the intercept went
+between -18.5 dBm and -4.5 dBm, not monotonically, at gains from 15.6 dB to 18.7 dB
+(scratch, tt fit). The points better than -8 dBm lost 1.5 dB of gain or more. The
+transistor steady state puts the pair gates 3 mV (NMOS) and 6 mV (PMOS) above the
+operating point that the model takes, and OUTP at 0.494 V against the model's 0.566 V.
+Given the searched gate means, the model reads OUTP at 0.531 V, 18.50 dB and -11.58 dBm,
+so the gates explain about half of the difference in OUTP.
+
+13.4 Intercept on transistors
+-----------------------------
+
+The two-tone check on transistors (make iip3_transistors) drove 2.5 mV and 8.0 mV a
+side, which are -45 dBm and -35 dBm a tone, while it handed -50 dBm and -40 dBm to the
+intercept, so it read 5 dB low (-21.29 dBm at tt). The bench now drives -40, -35 and
+-30 dBm and names them so. The table gives each level of its run at tt (the fixed bench
+in a scratch copy of 6f9ba15, 5.9 us simulated, 14 min 19 s on one core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level a tone
+     - IF tone
+     - Larger product
+     - Intercept from the level
+   * - -40 dBm
+     - 69.7 mV
+     - 0.26 mV
+     - -15.76 dBm
+   * - -35 dBm
+     - 121.7 mV
+     - 1.09 mV
+     - -14.54 dBm
+   * - -30 dBm
+     - 205.3 mV
+     - 5.03 mV
+     - -13.89 dBm
+
+The bench prints -14.73 dBm with a product slope of 2.56. At -40 dBm the two products
+differ by 4.4 dB, which the drift left in the low bins explains, and at -30 dBm the IF
+tone is compressed by 0.5 dB, so neither end is cleanly third-order, and the -35 dBm
+level gives the best single figure, -14.5 dBm. The model driven at -50 dBm and -40 dBm
+reads -13.33 dBm with a slope of 2.99 (scratch, tt fit), so at tt the model lies about
+1.2 dB above the transistors, and the transistors miss the row by about 6.5 dB.
+
+13.5 Attempts on the intercept
+------------------------------
+
+Each attempt edited a scratch copy of the extracted tt cells and ran the model bench on
+it at tt, which refits the model from the edited blocks and runs the transistor
+transient. The power is the mean supply current of that transient's measured window. The
+transistor noise estimate was not run for the attempts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt at tt
+     - Transistor gain
+     - Power
+     - OUTP, transistors
+     - Model IIP3
+     - Model noise
+   * - unchanged design
+     - 18.15 dB
+     - 9.05 mW
+     - 0.494 V
+     - -13.21 dBm
+     - 8.15 dB
+   * - 1. diode loads at half strength (PMOS 0.75/0.35, NMOS 0.42/0.5)
+     - 18.82 dB
+     - 9.04 mW
+     - 0.448 V
+     - -12.60 dBm
+     - 8.33 dB
+   * - 2. pair NMOS 4/0.25 in place of 5/0.25
+     - 17.18 dB
+     - 8.87 mW
+     - 0.733 V
+     - -10.10 dBm
+     - 7.76 dB
+   * - 3. NMOS diode loads 0.42/0.5, PMOS diodes kept
+     - 18.15 dB
+     - 9.05 mW
+     - 0.494 V
+     - -11.58 dBm
+     - 8.26 dB
+
+Attempt 1 halves the diode conductance, so the resistor takes more of the IF node's
+load, and gains 0.6 dB of intercept and 0.7 dB of gain. Attempt 2 moves OUTP up by
+taking current out of the pair NMOS and gains 3.1 dB of intercept but costs 1 dB of
+gain. Attempt 3 halves the NMOS diodes alone. They carry little of the load current at
+OUTP's level, so OUTP, the gain and the power stay as they were, and the model intercept
+gains 1.6 dB. On transistors the same cells gain only 0.5 dB (-14.00 dBm against -14.54
+dBm at -35 dBm a tone, the two-tone check of note 13.4 on a scratch copy of the
+attempt's cells). None comes within 3 dB of the row, and each would need the
+transconductor redrawn and its noise run, so the design is left as it is. What is left
+is the IF node itself: a pair whose output current does not depend on OUTP over the
+swing, or a load that holds OUTP's common mode without a diode conductance in the signal
+path.
+
+13.6 Gain error at ff 85 C
+--------------------------
+
+At ff 85 C the model reads 1.06 dB above the transistors. The core agrees within 0.16 dB
+(5.17 dB against 5.00 dB), so the error lies in the back end. There the transistor
+steady state puts the PMOS pair gates at 0.877 V and the NMOS gates at 0.755 V, against
+the 0.955 V and 0.765 V of the operating point that the model takes, because the settle
+switches and pseudo-resistors rectify the LO ripple at 85 C (note 7.3). OUTP sits at
+0.624 V on transistors and at 0.715 V in the model. Given the searched gate means (scratch,
+ff 85 C fit), the model moves OUTP to 0.971 V and reads 11.24 dB, 2.35 dB below the
+transistors, so the gate bias alone does not explain the OUTP level. At the other corners
+OUTP also sits lower on transistors (0.494 V against 0.566 V at tt, 0.425 V against
+0.445 V at ss -20 C). The model needs the IF common mode, or the net pair current that
+sets it, from the transistor steady state of its corner, which is not built yet. This is
+one recorded attempt on the row.
+
+13.7 Fault in the drawn transconductor
+--------------------------------------
+
+The pair_drain_swapped fault labelled one drain on the schematic only. Since the top
+benches simulate the extracted transconductor, the patch now also moves that drain in
+the layout script, as a layout drawn to match the slipped schematic would. On a patched
+copy the model bench at tt read 14.29 dB on transistors against 18.83 dB on the model,
+a gain error of +4.54 dB (signoff sim model on the copy), so model_gain_error catches it
+by the circuit's gain. The fault was not run at the other corners.
