@@ -1428,4 +1428,8 @@ benches simulate the extracted transconductor, the patch now also moves that dra
 the layout script, as a layout drawn to match the slipped schematic would. On a patched
 copy the model bench at tt read 14.29 dB on transistors against 18.83 dB on the model,
 a gain error of +4.54 dB (signoff sim model on the copy), so model_gain_error catches it
-by the circuit's gain. The fault was not run at the other corners.
+by the circuit's gain. The fault's own run inside the faults check, on the copy that the
+check patches and builds, read the same +4.54 dB at tt and +3.56 dB at ss -20 C (16.66 dB
+against 20.22 dB). That check was stopped before ss 85 C and ff 85 C, because beside the
+fault it starts a clean run of the whole spec check on one core, so it has no verdict
+yet.
