@@ -11,11 +11,18 @@ PYTHON   ?= python3
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS  := mixer_core transconductor if_buffer
 
-.PHONY: all netlists layout sim ramp_1ms crossings gain_mismatch ready_corners power_blocks check test signoff clean
+.PHONY: all netlists model layout sim ramp_1ms crossings gain_mismatch ready_corners power_blocks model_sweeps iip3_transistors check test signoff clean
 
-all: netlists layout
+all: netlists model layout
 
 netlists: $(NETLISTS)
+
+model: build/model/pictrio.osdi
+
+build/model/pictrio.osdi: model/pictrio.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	@test -s $@ || { echo "openvaf wrote no $@"; exit 1; }
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
@@ -36,8 +43,8 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@if grep -qiE '^(error|fatal)' build/xschem/$*.log; then cat build/xschem/$*.log; exit 1; fi
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* to $@"; cat build/xschem/$*.log; exit 1; }
 
-sim: netlists
-	@for bench in conversion_gain noise offset bias_startup lo_loop load_loop enable; do \
+sim: netlists model
+	@for bench in conversion_gain noise offset bias_startup lo_loop load_loop enable model; do \
 		signoff sim signoff/pictrio.toml $$bench --corner tt || exit 1; \
 	done
 
@@ -82,13 +89,27 @@ power_blocks: netlists layout
 		grep '^power_blocks' build/long_runs/power_blocks_$$corner.log; \
 	done
 
+# model gain against LO power (-6 dBm to +3 dBm) and model IIP3 at every
+# corner, and the two-tone check on transistors at CORNER, too long for CI
+model_sweeps: netlists model layout
+	@mkdir -p build/long_runs
+	signoff sim bench/long_runs.toml model_sweeps \
+		--out build/long_runs/model_sweeps > build/long_runs/model_sweeps.log 2>&1; \
+		status=$$?; cat build/long_runs/model_sweeps.log; exit $$status
+
+iip3_transistors: netlists layout
+	@mkdir -p build/long_runs
+	signoff sim bench/long_runs.toml two_tone --corner $(CORNER) \
+		--out build/long_runs/two_tone_$(CORNER) > build/long_runs/two_tone_$(CORNER).log 2>&1; \
+		status=$$?; cat build/long_runs/two_tone_$(CORNER).log; exit $$status
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists model layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: netlists test signoff
+check: netlists model test signoff
 
 clean:
 	rm -rf build
