@@ -71,7 +71,7 @@ instead put ngspice's junction gmin (1e-12 S) against the 2 Tohm pseudo-resistor
 moved the gates by 0.2 V to 0.33 V at the operating point, so that is no fix either.
 
 1.6 Settle switches rectify the LO ripple
-----------------------------------------
+-----------------------------------------
 
 The enable bench at tt read 3.41 us for ready, the end of its 4 us run, because every
 pair gate sat 10 % to 11 % below its bias after EN rose with the LO running. While
@@ -1068,7 +1068,7 @@ the missing 1 dB without spending the gain or power margin, so the row stays lis
 the drawn core, which a tighter core floor plan would recover first.
 
 11.3 Cost of the extracted transconductor
-----------------------------------------
+-----------------------------------------
 
 With the transconductor extracted as well as the core, the noise row reads as below
 (signoff sim noise at each corner on main after the transconductor merge, both blocks

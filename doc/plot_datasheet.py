@@ -92,14 +92,21 @@ def noise_corner(values, out):
 def im3(folder, out):
     """Fundamental and IM3 output against input power from the model's two-tone runs."""
     sys.path.insert(0, str(HERE.parent))
-    from model.model_bench import TWO_TONE_DBM, TWO_TONE_END, TWO_TONE_IF, TWO_TONE_START, products, read_transient
+    from measure.intercept import products
+    from measure.tone import read_transient
+    from model.model_bench import TWO_TONE_DBM, TWO_TONE_END, TWO_TONE_IF, TWO_TONE_START
+
+    # idle run taken off first, as in the model bench
+    names = ["v(ifp)", "v(ifn)"]
+    length = TWO_TONE_END - TWO_TONE_START
+    idle = read_transient(Path(folder) / "two_tone_idle.txt", names, TWO_TONE_START, length)
+    reference = (idle["time"], idle["v(ifp)"] - idle["v(ifn)"])
 
     fundamentals, intermods = [], []
     for index in range(len(TWO_TONE_DBM)):
-        columns = read_transient(Path(folder) / f"two_tone_{index}.txt", ["v(ifp)", "v(ifn)"],
-                                 TWO_TONE_START, TWO_TONE_END - TWO_TONE_START)
+        columns = read_transient(Path(folder) / f"two_tone_{index}.txt", names, TWO_TONE_START, length)
         tones, intermod = products(columns["time"], columns["v(ifp)"] - columns["v(ifn)"], *TWO_TONE_IF,
-                                   TWO_TONE_START, TWO_TONE_END - TWO_TONE_START)
+                                   TWO_TONE_START, length, reference)
         fundamentals.append(np.mean(tones))
         intermods.append(np.mean(intermod))
     level = np.array(TWO_TONE_DBM)
