@@ -54,12 +54,6 @@ def mim(name, x, y, W, L, top, bottom, why):
     label(x, y + 30, bottom)
     text(x - 60, y + 45, why)
 
-def wire_load(name, x, y, value, net, why):
-    lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
-    label(x, y - 30, net)
-    label(x, y + 30, "VSS")
-    text(x - 60, y + 45, why)
-
 # ports
 for k, port in enumerate(PORTS):
     lines.append(f"C {{iopin.sym}} -300 {-760 + 20 * k} 0 0 {{name=p{k + 1} lab={port}}}")
@@ -79,9 +73,6 @@ for phase, lo, out, x0 in (("a", "LOP", "LOA", 0), ("b", "LON", "LOB", 1500)):
 
     mim(f"CIN{P}", x0 + 60, -420, 22, 22, node_in, lo,
         "about 1 pF, 3x the inverter gate")
-    wire_load(f"CBP{P}", x0 + 60, -240, "20f", lo,
-              "plate and wire load estimate")
-    wire_load(f"CWI{P}", x0 + 60, -60, "5f", node_in, "wire load estimate")
 
     fet("pfet_01v8", f"MC{P}", x0 + 360, -420, 16, 0.15, 4, node_in, "EN", "VDD", "VDD",
         "clamp, input under 1.8 V at EN low")
@@ -91,7 +82,6 @@ for phase, lo, out, x0 in (("a", "LOP", "LOA", 0), ("b", "LON", "LOB", 1500)):
         "pull-down, full swing into 0.35 pF")
     fet("nfet_01v8", f"MF{P}", x0 + 720, -60, 40, 0.15, 8, foot, "EN", "VSS", "VSS",
         "footer, 2x MN for a small drop")
-    wire_load(f"CWO{P}", x0 + 1080, -240, "30f", out, "wire load estimate, to mixer core")
 
     res(f"R1{P}", x0 + 60, 160, 0.35, 25, out, fb1, "VSS",
         "25 kohm, 50 kohm feedback in all")
