@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS  := mixer_core transconductor
+LAYOUTS  := mixer_core transconductor lo_buffer
 
 .PHONY: all netlists layout sim ramp_1ms crossings gain_mismatch ready_corners check test signoff clean
 
