@@ -1132,3 +1132,94 @@ The enable bench takes a parameter rising. With rising=0 it runs only the EN-low
 transient, about 40 s, and the off-current rows ask for it at every corner (0.0064 uA at
 ss 85 C, signoff sim). The EN-rising run now prints its own 5 us of simulated time.
 
+
+14. Layout of the LO buffer
+===========================
+
+layout/lo_buffer.tcl draws the LO buffer with the kit's generators and wires it by
+coordinates. Phase A lies left of the centre axis and phase B is its mirror image, with
+the enable inverter on the axis. Each phase has its 22 x 22 um input MIM on top, flipped
+for phase B so that both bottom plate straps face the axis, a PMOS row (clamp, pull-up,
+feedback switch half) under it and an NMOS row (footer, pull-down, feedback switch half)
+at the bottom. The two feedback resistors stand beside the MIM. The pull-up is one
+16-finger device whose fingers alternate VDD and the output. The L 0.15 devices (clamp,
+pull-down, footer) are rows of one-finger units, because the generator puts every second
+gate contact of a multi-finger L 0.15 device at the bottom, where it would cut the
+stripe drops. The block measures 75.57 x 56.71 um, 4286 um2, with zero DRC errors and an
+LVS match (signoff run of signoff/lo_buffer.toml).
+
+14.1 Failures on the way
+------------------------
+
+The schematic held three ideal capacitors a phase (20 fF on LOP, 5 fF on the input node
+and 30 fF on the output), which LVS refuses. The generator no longer writes them. The
+LOP, LON, LOA and LOB estimates moved to the top level, where they stand for the
+schematic only, and the 5 fF input estimate was dropped, since it is under 2 % of the
+inverter gate. The resistor pads reached their spines on metal2 with no via2, so every
+resistor end was open (24 nets in the layout against 16) until a via2 went on each pad
+wire. The output and FB2 spines ended 1.30 um under the MIM, against the 1.34 um MIM
+spacing to unrelated metal3 (capm.11, 2 errors), and the MIMs moved up by 0.5 um. The
+configuration first had the area row alone, which the spec check refuses because no
+bench measures the block, so it now also runs bench/lo_loop.sp on the extracted block.
+
+14.2 Extracted buffer alone
+---------------------------
+
+The wiring capacitance is the same on the nets of both phases to the 0.01 fF shown. The
+extracted netlist gives the following totals on the nets of phase A.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted
+     - Former estimate
+   * - LOP (MIM bottom plate)
+     - 54.6 fF
+     - 20 fF
+   * - in_a (MIM top plate, gates, clamp)
+     - 77.9 fF
+     - 5 fF
+   * - LOA
+     - 40.4 fF
+     - 30 fF
+   * - foot_a
+     - 33.4 fF
+     - none
+   * - fb1_a, fb2_a
+     - 13.0 fF, 12.0 fF
+     - none
+
+The one-finger units share no diffusion, so the pull-down drains carry about twice the
+junction area of the schematic's ten-finger device. The lo_loop bench gives the figures
+below on the extracted block and on the schematic without its wire estimates (signoff sim
+signoff/lo_buffer.toml lo_loop at each corner, with and without --schematic). The
+bench carries its own 30 fF on each output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin
+     - Output swing
+     - Duty error
+   * - tt
+     - 94.4 deg (92.6 deg)
+     - 1.292 V (1.322 V)
+     - 0.93 % (0.75 %)
+   * - ss -20 C
+     - 86.5 deg (84.9 deg)
+     - 1.016 V (1.155 V)
+     - 2.93 % (3.26 %)
+   * - ss 85 C
+     - 90.8 deg (89.2 deg)
+     - 1.062 V (1.137 V)
+     - 0.59 % (0.25 %)
+   * - ff 85 C
+     - 98.2 deg (97.0 deg)
+     - 1.309 V (1.328 V)
+     - 3.52 % (3.51 %)
+
+Figures in parentheses are those of the schematic. The swing at ss -20 C falls by
+0.14 V, mostly from the input node, whose 78 fF divides the LO against the 1 pF
+coupling together with the gates.

@@ -177,18 +177,20 @@ proc draw_row {band name kind w l nf x0 row_y plan body} {
 }
 
 proc row_width {kind w l nf units} {
-    set first [lindex [half_size [mos $kind $w $l $nf viagl 100]] 0]
-    set last  [lindex [half_size [mos $kind $w $l $nf viagr 100]] 0]
-    set inner [lindex [half_size [mos $kind $w $l $nf]] 0]
     if {$units == 1} {
         return [expr {2 * [lindex [half_size [mos $kind $w $l $nf viagl 100 viagr 100]] 0]}]
     }
-    return [expr {2 * ($first + $last + ($units - 2) * $inner)}]
+    set width [expr {[lindex [half_size [mos $kind $w $l $nf viagl 100]] 0] \
+                   + [lindex [half_size [mos $kind $w $l $nf viagr 100]] 0]}]
+    if {$units > 2} {
+        set width [expr {$width + ($units - 2) * [lindex [half_size [mos $kind $w $l $nf]] 0]}]
+    }
+    return [expr {2 * $width}]
 }
 
 # Phase A is drawn left of x = 0 and phase B is its mirror image: the plan
 # runs in reverse and every unit's stripes swap ends.
-proc mirror_plan {plan phase} {
+proc mirror_plan {plan} {
     set out {}
     foreach entry [lreverse $plan] {
         lassign $entry nets gate
@@ -197,18 +199,13 @@ proc mirror_plan {plan phase} {
     return $out
 }
 
-# distance from the axis to the row's inner edge, one device after another
+# One device a phase, from its inner edge outwards on either side of the
+# axis. Returns the outer edge.
 proc draw_pair {band name kind w l nf inner row_y plan body} {
     set width [row_width $kind $w $l $nf [llength $plan]]
     draw_row $band ${name}A $kind $w $l $nf [expr {-$inner - $width}] $row_y $plan $body
-    draw_row $band ${name}B $kind $w $l $nf $inner $row_y [mirror_plan $plan b] $body
+    draw_row $band ${name}B $kind $w $l $nf $inner $row_y [mirror_plan $plan] $body
     return [expr {$inner + $width}]
-}
-
-proc repeat {count entry} {
-    set plan {}
-    for {set index 0} {$index < $count} {incr index} {lappend plan $entry}
-    return $plan
 }
 
 set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
@@ -230,9 +227,9 @@ set half [lindex [half_size [mos $nfet $foot_w $foot_l 1]] 1]
 lassign [band nb 2.0 $half {VSS {foot_a foot_b} {LOA LOB} {fb1_a fb1_b} {fb2_a fb2_b} ENB} \
     {{in_a in_b} EN}] n_y n_top
 
-set d [draw_pair nb MF $nfet $foot_w $foot_l 1 $row_inner $n_y [repeat $foot_nf {{foot_a VSS} EN}] VSS]
+set d [draw_pair nb MF $nfet $foot_w $foot_l 1 $row_inner $n_y [lrepeat $foot_nf {{foot_a VSS} EN}] VSS]
 set d [draw_pair nb MN $nfet_lvt $down_w $down_l 1 [expr {$d + $row_space}] $n_y \
-    [repeat $down_nf {{LOA foot_a} in_a}] VSS]
+    [lrepeat $down_nf {{LOA foot_a} in_a}] VSS]
 set down_inner [expr {$d - [row_width $nfet_lvt $down_w $down_l 1 $down_nf]}]
 set d [draw_pair nb MSN $nfet_lvt $switch_w $switch_n_l 1 [expr {$d + $row_space}] $n_y \
     {{{fb1_a fb2_a} EN}} VSS]
@@ -248,7 +245,7 @@ set half [lindex [half_size [mos $pfet_lvt $up_w $up_l $up_nf viagl 100 viagr 10
 lassign [band pb [expr {$n_top + $row_gap}] $half \
     {VDD {LOA LOB} {in_a in_b} {fb1_a fb1_b} {fb2_a fb2_b} ENB} {{in_a in_b} EN ENB}] p_y p_top
 
-set d [draw_pair pb MC $pfet $clamp_w $clamp_l 1 $row_inner $p_y [repeat $clamp_nf {{VDD in_a} EN}] VDD]
+set d [draw_pair pb MC $pfet $clamp_w $clamp_l 1 $row_inner $p_y [lrepeat $clamp_nf {{VDD in_a} EN}] VDD]
 set up_stripes VDD
 for {set finger 0} {$finger < $up_nf} {incr finger 2} {lappend up_stripes LOA VDD}
 set up_plan [list [list $up_stripes in_a]]
@@ -283,13 +280,15 @@ set res_y [expr {$p_top + 1.9 + $pad_y}]
 set mim_y [expr {$p_top + 4.0 + $mim_half_y}]
 set tab_y [expr {$mim_y - $mim_half_y + 2.5}]
 
-# Spine distances from the axis. Spines land between pull-down units, off
-# their stripe vias, and IN and FB1 climb clear of the MIM.
+# Spine distances from the axis. OUT, IN and FB1 land between pull-down
+# units, off their stripe vias, and IN and FB1 climb clear of the MIM. FB2
+# has vias only on levels that the pull-down does not use.
 set down_unit [expr {[row_width $nfet_lvt $down_w $down_l 1 $down_nf] / $down_nf}]
 set spine_d [dict create]
-foreach net {OUT FB2 IN FB1} units {4 4.66 6 7} {
+foreach net {OUT IN FB1} units {4 6 7} {
     dict set spine_d $net [expr {$down_inner + $units * $down_unit}]
 }
+dict set spine_d FB2 [expr {[dict get $spine_d OUT] + 1.04}]
 set res_d [dict create R2 [expr {$down_inner + 8.5 * $down_unit}] R1 [expr {$down_inner + 10.1 * $down_unit}]]
 
 box [um -$mim_d] [um $mim_y] [um -$mim_d] [um $mim_y]
