@@ -14,7 +14,11 @@ requirements and the plan. Each finding below came with a failing case worked by
 against the kit's model files. A second review of the same plan later added the cases
 S1 to S4, its second revision the cases V1 to V4 for the load loop, and a review of the
 SETTLE window, which departs from the plan's 5 mV, the cases W1 to W4. No limit was
-eased in answer to any finding.
+eased in answer to any finding. The plan of the quadrature pair, the specification's
+later work, went to one more reviewer with only the specification and the plan of the
+single mixer, and its cases Q1 to Q11 were taken into that plan before anything of it
+is built. Its figures are hand calculations and the operating point of one
+nfet_01v8_lvt, and no block was simulated for it.
 
 2. Findings
 ===========
@@ -192,4 +196,87 @@ bench, figure or test that covers it.
      - The copies are 2:1 into half-tail sinks, so each output flips at a 3:1 ratio of the
        input pair, n Ut ln 3, about 40 mV at 27 C and 44 mV to 51 mV at 85 C.
      - the device comments in xschem/gen_bias.py; no DC sweep of the edges yet
-
+   * - Q1
+     - high
+     - The pair draws about 2 x 9.0 - 0.19 = 17.8 mW at tt against the 13 mW power limit,
+       and the plan read that limit as one path and its share of the bias.
+     - The 13 mW limit stays judged on the single path. The pair's power is printed and
+       stands open until a limit is set for the pair. The budget now uses the measured
+       power by block.
+     - quadrature plan section 4; pending quadrature (not built)
+   * - Q2
+     - high
+     - A 4 x 3 grid of LO phase and gain errors with ten samples on the transistors takes
+       370 to 616 core-minutes at tt alone, against the CI budget.
+     - Delaying the Q LO rotates the wanted and image phasors of Q by +omega tau and
+       -omega tau exactly, so the sweeps are applied to the phasors of one run, with one 5
+       degree transistor run as a check. Samples are a make target.
+     - quadrature plan section 5; not built
+   * - Q3
+     - medium
+     - A 0.5 dB gain error at the LO pins reaches the IF as far less, because the
+       inverters limit, and mostly moves the buffer delay, so the bench would print 0.5 dB
+       beside a rejection near that of 0 dB.
+     - Gain error is a scale factor on the Q phasors. An LO amplitude sweep is labelled as
+       sensitivity and prints the measured gain ratio and phase difference.
+     - quadrature plan section 5; not built
+   * - Q4
+     - medium
+     - The sideband sign was not defined, so a swapped LO or IF pin pair, or a ratio taken
+       larger over smaller, prints a good figure for the wrong sideband, and fitting Q's
+       amplitude or phase calibrates the error away.
+     - Q is rotated by exactly -90 degrees with nothing fitted, irr_db is signed, and the
+       bench fails if the wanted combination is the smaller one. A pytest case on a
+       synthetic pair (41.18 dB at 1 degree) checks the sign and the order of runs.
+     - quadrature plan section 5; not built
+   * - Q5
+     - medium
+     - At 40 dB the recombined image is about 5 mV, and a differential ramp of 5 mV over
+       the window leaks 1.6 mV into the 2 MHz bin, so the figure reads anywhere from 37.6
+       dB to 43.4 dB.
+     - The phasor is fitted with an offset and a slope, the drift is printed a path and
+       limited, and a floor case must read at least 60 dB.
+     - quadrature plan section 5; not built
+   * - Q6
+     - medium
+     - With 0.42 dB sigma between the paths the rejection at 3 sigma is 22.7 dB, and the
+       worst of ten samples reads about 4 dB better than that.
+     - e and p are measured a sample, thirty samples, and the rejection is reported at the
+       3 sigma point. Trim or calibration outside the IP is named if that falls short.
+     - quadrature plan section 4; not built
+   * - Q7
+     - medium
+     - The plan had no phase budget, and 20 um of unequal metal1 LO route into 200 fF of
+       gates gives 1.9 degrees, which a SPICE top level and capacitance-only extraction
+       cannot see.
+     - A phase budget table, a drawn top level for the pair with LO routes equal to within
+       2 um, and extraction of the LO nets with resistance.
+     - quadrature plan sections 3 and 4; not built
+   * - Q8
+     - low
+     - The RF loading left out the Miller part of Cgd (about 66 fF a gate), so the pair
+       costs 0.31 dB of source-referred gain and noise, not 0.17 dB.
+     - The budget uses the Miller-loaded node, and an AC run of the pair at the RF pins
+       measures the input admittance.
+     - quadrature plan section 4; not built
+   * - Q9
+     - low
+     - e read as a power fraction gives 36.8 dB instead of 39.6 dB, and LO and IF phase
+       errors can cancel.
+     - e is the amplitude ratio less one, and p is the LO phase error less the IF path
+       phase error.
+     - quadrature plan section 4
+   * - Q10
+     - low
+     - The figure assumes an ideal rotation and sum and could be read as taken at OUTP and
+       OUTN.
+     - The figure is labelled as the IP's image rejection at the IF pins with ideal
+       recombination.
+     - quadrature plan section 5
+   * - Q11
+     - low
+     - The risk named LO kickback onto the shared RF gates, which cancels within one core
+       and would in any case mix to DC and twice the LO.
+     - The risk now names the interaction between the paths at RF, which the 5 degree
+       transistor run covers.
+     - quadrature plan section 6; not built
