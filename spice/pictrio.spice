@@ -23,10 +23,4 @@ cwc2  C2   VSS 15f
 cwc3  C3   VSS 15f
 cwc4  C4   VSS 15f
 
-* LO buffer plate and wire estimates, for its schematic only
-cbpa  LOP  VSS 20f
-cbpb  LON  VSS 20f
-cwoa  LOA  VSS 30f
-cwob  LOB  VSS 30f
-
 .ends pictrio
