@@ -120,8 +120,8 @@ def build(params):
     # mirrors gave 14 mV. Larger mirrors cost phase margin at their gates.
     group("load loop amplifier", [
         ("MLT", "nfet_01v8_lvt", p["wline"], 1, 1, "amp_tail", "nbias", "vssa", "VSS", "tail, 4.4 uA, a copy of the nbias diode"),
-        ("MLI1", "nfet_01v8_lvt", p["wli"], p["lli"], 1, "amp_left", "SECM", "amp_tail", "VSS", "input on SECM, W/L 0.5 keeps gm/I near 10, 32 um2 for offset"),
-        ("MLI2", "nfet_01v8_lvt", p["wli"], p["lli"], 1, "amp_right", "sref", "amp_tail", "VSS", "input on SREF, equal to MLI1"),
+        ("MLI1", "nfet_01v8_lvt", p["wli"], p["lli"], 2, "amp_left", "SECM", "amp_tail", "VSS", "input on SECM, W/L 0.5 keeps gm/I near 10, 32 um2 for offset, two fingers for an ABBA pair"),
+        ("MLI2", "nfet_01v8_lvt", p["wli"], p["lli"], 2, "amp_right", "sref", "amp_tail", "VSS", "input on SREF, equal to MLI1"),
         ("MLP1", "pfet_01v8_lvt", p["wlp"], p["llp"], int(p["wlp"] / 2), "amp_left", "amp_left", "VDD", "VDD", "PMOS diode, 2 uA in 2/4 fingers, moderate inversion"),
         ("MLP2", "pfet_01v8_lvt", p["wlp"], p["llp"], int(p["wlp"] / 2), "amp_right", "amp_right", "VDD", "VDD", "PMOS diode, equal to MLP1"),
         ("MLP3", "pfet_01v8_lvt", p["wlp"], p["llp"], int(p["wlp"] / 2), "amp_sink", "amp_right", "VDD", "VDD", "copy of MLP2 into the NMOS diode"),
@@ -197,8 +197,8 @@ def build(params):
         ("RSTAP1", "res_high_po", 0.35, p["ltap1"], "sref_top", "sref", "tap at half the diode VGS"),
         ("RSTAP2", "res_high_po", 0.35, p["ltap2"], "sref", "sref_foot", "300 kohm in all, 1.7 uA"),
         ("RBG", "res_high_po", 0.35, p["lbg"], "vgsrc", "VSS", "11 kohm: 0.4 V at 35 uA, like the IF pin"),
-        ("CSLOPE", "cap_mim_m3_1", p["wcs"], p["wcs"], "VDD", "slope", "2 pF: trips at 0.35 mV/us at tt, 0.7 mV/us at ff 85 C"),
-        ("CHOLD", "cap_mim_m3_1", p["whold"], p["whold"], "hold", "VSS", "0.1 pF: about 1 us of hold at 55 nA"),
+        ("CSLOPE", "cap_mim_m3_1", p["wcs"], p["wcs"], "VDD", "slope", "2 pF in two plates, since the MIM generator stops at 30 um: trips at 0.35 mV/us at tt, 0.7 mV/us at ff 85 C", 2),
+        ("CHOLD", "cap_mim_m3_1", p["whold"], p["whold"], "hold", "VSS", "0.1 pF: about 1 us of hold at 55 nA", 1),
     ]
     return GROUPS, passives
 
@@ -219,15 +219,16 @@ def mos_inst(dev, x, y):
 
 
 def passive_inst(dev, x, y):
-    name, kind, w, l, top, bot, reason = dev
+    name, kind, w, l, top, bot, reason = dev[:7]
+    plates = dev[7] if len(dev) > 7 else 1
     out = []
     if kind == "res_high_po":
         out.append("C {sky130_fd_pr/res_high_po.sym} %d %d 0 0 {name=%s W=%s L=%s model=res_high_po spiceprefix=X mult=1}"
                    % (x, y, name, fmt(w), fmt(l)))
         out.append("C {lab_pin.sym} %d %d 0 0 {name=l_%s_b lab=VSS}" % (x - 20, y, name))
     else:
-        out.append("C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%s L=%s MF=1 spiceprefix=X}"
-                   % (x, y, name, fmt(w), fmt(l)))
+        out.append("C {sky130_fd_pr/cap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%s L=%s MF=%d spiceprefix=X}"
+                   % (x, y, name, fmt(w), fmt(l), plates))
     out.append("C {lab_pin.sym} %d %d 0 1 {name=l_%s_p lab=%s}" % (x, y - 30, name, top))
     out.append("C {lab_pin.sym} %d %d 0 1 {name=l_%s_m lab=%s}" % (x, y + 30, name, bot))
     out.append("T {%s} %d %d 0 0 0.2 0.2 {}" % (reason, x + 90, y - 10))
@@ -310,7 +311,7 @@ def symbol():
 DEFAULT = dict(wref=20, nfref=2, wline=8, wbn=8.5, wgn=31, wbf=36, wbg=58.8,
                lsref=15, ltap1=150, ltap2=150, wdr=4, wli=4, lli=8, wlp=4, llp=4, wln=16, lln=2,
                wgp=43, lref=72, lbg=10.5,
-               wcs=32, ltrip=5, lhold=1.5, whold=7, lms2=16, lsrc=0.5, lms1=4, lms5=20, wms3=40)
+               wcs=22.6, ltrip=5, lhold=1.5, whold=7, lms2=16, lsrc=0.5, lms1=4, lms5=20, wms3=40)
 
 if __name__ == "__main__":
     params = dict(DEFAULT)
