@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS  := mixer_core transconductor if_buffer
+LAYOUTS  := mixer_core transconductor if_buffer bias
 
 .PHONY: all netlists model layout sim ramp_1ms crossings gain_mismatch ready_corners power_blocks model_sweeps iip3_transistors check test signoff clean
 
