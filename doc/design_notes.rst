@@ -1537,3 +1537,101 @@ the pins, extracted, is given below (signoff run of the if_buffer configuration)
 
 The schematic reads -1.88 dB at tt (signoff sim, schematic). Each gate carries 27 fF of
 bottom plate to VSS against the 2 pF coupling.
+
+16. Layout of the bias
+======================
+
+layout/bias.tcl draws the bias block with the kit's generators and wires it by
+coordinates, in six bands of transistor rows as in the IF buffer. Each terminal drops on
+metal1 to a metal2 bus of its band, and the buses of one net are joined by a metal3
+spine, which may cross the rows. The lowest band holds the reference: MN1 (two
+one-finger units) sits in the middle of MN2 (four four-finger units), with the nref
+copies MN6 and MS3 split on both sides and a dummy at each end, so the K = 8 pair and the
+pbias copy share one centroid. The PMOS band above it holds MP3 and MP4 as A B B A
+inside the two halves of MP5, between dummies, and the five pbias sources side by side
+in one orientation under one well. The load-loop input pair is A B B A, and its PMOS
+mirrors sit as MLP1 MLPO MLP2 MLP3 MLP3 MLP2 MLPO MLP1, so each mirror pair shares its
+centroid. The twenty RSTAP segments form one row tapped for SREF half way, and CSLOPE is
+two plates in a column beside the lower bands. The block measures 117.62 x 126.94 um,
+14931 um2, with zero DRC errors and an LVS match (signoff run of signoff/bias.toml).
+
+The schematic holds no ideal capacitor or other element that LVS refuses, so nothing
+moved to the top level.
+
+16.1 Failures on the way
+------------------------
+
+The 32 x 32 um CSLOPE is over the MIM generator's 30 um side, so it is now two
+22.6 x 22.6 um plates in parallel (1021.5 um2 against 1024 um2), in the schematic too.
+The load-loop input devices are now two 2 um fingers each, so the pair can be drawn
+A B B A; the schematic reads the same replica outputs to five digits at tt, ss -20 C and
+ff 85 C, and a load loop error within 0.05 mV of the one-finger pair. PMOS groups of
+different heights placed 1.5 um apart gave N-well spacing errors (nwell.2a), because each
+generated device has a well of its own, so every PMOS band now has one well across all
+its groups. The metal3 taps of the CSLOPE top plates and of the CHOLD top plate sat
+within 1.34 um of the MIM (capm.11), and moved 2 um out. Bus levels shared by two nets
+met once the spines stretched the buses, so those nets have levels of their own, and the
+script stops on any such clash.
+
+16.2 Settled outputs
+--------------------
+
+bench/bias_dc.sp ramps VDD from 0 V over 10 us with EN tied high and averages the outputs
+from 28 us to 30 us. One core section at the core's device sizes closes the load loop,
+with the 21 kohm bias resistor and 3 pF of load gates on VBP and the 50 kohm sense
+resistor into SECM. The extracted block is compared with the schematic's outputs of the
+same corner, which signoff/bias.toml carries as parameters. The figures below come from
+the signoff run of the bias configuration and from signoff sim with --schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest replica shift
+     - Loop error, schematic
+     - Loop error, extracted
+     - Block current, schematic
+     - Block current, extracted
+   * - tt
+     - 1.26 %
+     - 1.35 mV
+     - 1.70 mV
+     - 137.8 uA
+     - 130.4 uA
+   * - ss -20 C
+     - 1.35 %
+     - -2.43 mV
+     - -2.11 mV
+     - 81.2 uA
+     - 75.5 uA
+   * - ss 85 C
+     - 1.64 %
+     - -0.95 mV
+     - -0.51 mV
+     - 127.8 uA
+     - 119.9 uA
+   * - ff 85 C
+     - 1.15 %
+     - 4.26 mV
+     - 4.74 mV
+     - 216.6 uA
+     - 207.2 uA
+
+The replica shift is the largest of VBN, VGN, VGP, VBF, VBG and SREF, and VBF moves most.
+VBP settles at 0.530 V at tt and between 0.387 V (ss -20 C) and 0.620 V (ff 85 C),
+inside its range.
+
+16.3 Poly resistors after extraction
+------------------------------------
+
+Magic extracts the schematic's res_high_po as res_high_po_0p35, whose model gives a
+different resistance for the same drawing. At tt and 27 C a 0.35 x 72 um resistor reads
+70.9 kohm with the schematic's model and 80.7 kohm with the extracted one, 13.7 % more.
+Each straight segment also carries its own 590 ohm end, so RREF drawn as six 12 um
+segments reads 84.3 kohm, 19 % over the schematic (ngspice operating point of the three
+cases). The reference current falls with it, and the block current above falls by 4 % to
+7 %, which moves the replica outputs by at most 1.64 %. RSTAP, RSREF and RBG shift in the
+same way, but SREF moves by no more than 0.2 %, because the drop is set by ratios and a
+diode. Every block current in the IP follows RREF, so the choice between resizing RREF for
+the extracted model and drawing it as one piece is left open here; the layout draws the
+schematic's length.
