@@ -1564,7 +1564,7 @@ moved to the top level.
 The 32 x 32 um CSLOPE is over the MIM generator's 30 um side, so it is now two
 22.6 x 22.6 um plates in parallel (1021.5 um2 against 1024 um2), in the schematic too.
 The load-loop input devices are now two 2 um fingers each, so the pair can be drawn
-A B B A; the schematic reads the same replica outputs to five digits at tt, ss -20 C and
+A B B A. The schematic reads the same replica outputs to five digits at tt, ss -20 C and
 ff 85 C, and a load loop error within 0.05 mV of the one-finger pair. PMOS groups of
 different heights placed 1.5 um apart gave N-well spacing errors (nwell.2a), because each
 generated device has a well of its own, so every PMOS band now has one well across all
@@ -1631,7 +1631,7 @@ Each straight segment also carries its own 590 ohm end, so RREF drawn as six 12 
 segments reads 84.3 kohm, 19 % over the schematic (ngspice operating point of the three
 cases). The reference current falls with it, and the block current above falls by 4 % to
 7 %, which moves the replica outputs by at most 1.64 %. RSTAP, RSREF and RBG shift in the
-same way, but SREF moves by no more than 0.2 %, because the drop is set by ratios and a
+same way, but SREF moves by no more than 0.25 %, because the drop is set by ratios and a
 diode. Every block current in the IP follows RREF, so the choice between resizing RREF for
-the extracted model and drawing it as one piece is left open here; the layout draws the
+the extracted model and drawing it as one piece is left open here. The layout draws the
 schematic's length.

@@ -185,7 +185,7 @@ set kinds {
 set row_space 1.5
 set band_gap  2.0
 proc draw_band {name bottom x0 under over groups} {
-    global kinds row_space band_x
+    global kinds row_space
     set half 0
     foreach group $groups {
         lassign $group - kind w l
@@ -193,8 +193,7 @@ proc draw_band {name bottom x0 under over groups} {
         set half [expr {max($half, [lindex [half_size $cell] 1])}]
     }
     lassign [band $name $bottom $half $under $over] row_y top
-    # The PMOS groups of a band share one VDD well, because separate wells
-    # of different heights would need 1.27 um between them.
+
     set x $x0
     foreach group $groups {
         lassign $group group_name kind w l plan
@@ -202,14 +201,15 @@ proc draw_band {name bottom x0 under over groups} {
         set x [draw_row $name $group_name [dict get $kinds $kind] $w $l $x $row_y $plan $body]
         set x [expr {$x + $row_space}]
     }
+    # The PMOS groups of a band share one VDD well, because separate wells
+    # of different heights would need 1.27 um between them.
     if {$body eq "VDD"} {
         rect nwell $x0 [expr {$row_y - $half - 0.2}] [expr {$x - $row_space}] [expr {$row_y + $half + 0.2}]
     }
-    set band_x($name) [list $x0 [expr {$x - $row_space}]]
     return $top
 }
 
-# plan helpers: n one-finger units of one device, and a dummy
+# plan helpers: one-finger units of one device, and one multi-finger unit
 proc units {count source drain gate} {
     set plan {}
     for {set index 0} {$index < $count} {incr index} {lappend plan [list [list $source $drain] $gate]}
@@ -424,6 +424,9 @@ set hold_edge [expr {$hold_y - $hold_half_y + 0.1}]
 # ---------------------------------------------------------------------------
 # Spines
 # ---------------------------------------------------------------------------
+# Each spine has a hand-placed x, clear of the drops on its own buses and of
+# every spine beside it over the same height, which the script checks. The
+# capacitor taps end in the plates.
 set spines {}
 proc spine_checked {net x keys {extra {}}} {
     global spines spine_x
