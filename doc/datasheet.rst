@@ -17,13 +17,16 @@ Each of four sections carries the current of a saturated nfet_01v8_lvt, driven b
 RF, through a pfet_01v8_lvt held in triode. The LO modulates the channel resistance of
 that PMOS, so the section node carries the product of the RF current and the LO. The
 sections are cross-connected so that RF and LO feedthrough cancel between OUTP and
-OUTN. Each section node is AC-coupled into a complementary pair with equal NMOS and PMOS
-k, biased at its own trip point through pseudo-resistors. Two complementary diode loads
-sum the pair currents into OUTP and OUTN, and two nfet_01v8_lvt source followers,
-AC-coupled again, drive the IF pins. A self-biased inverter a phase buffers the LO. A
-weak-inversion beta multiplier with start-up sets every bias, and a one-shot (SETTLE)
-closes fast-settle switches across the coupling bias elements for about 1 us after
-power-up and after EN rises.
+OUTN. A load loop holds the mean of the four section nodes at a set drop below VDD by
+moving the load gate bias VBP, so the core's operating point follows neither process
+nor supply. Each section node is AC-coupled into a complementary pair with equal NMOS
+and PMOS k, biased at its own trip point through pseudo-resistors. Two complementary
+diode loads and a poly resistor between OUTP and OUTN sum the pair currents, and the
+pairs are biased so that their Gm follows the same poly's conductance. Two nfet_01v8_lvt
+source followers, AC-coupled again, drive the IF pins. A self-biased inverter a phase
+buffers the LO. A weak-inversion beta multiplier with start-up sets every bias, and
+SETTLE closes fast-settle switches across the coupling bias elements after power-up and
+after EN rises, until the load loop has settled.
 
 2. Pins
 =======
@@ -57,28 +60,38 @@ The IP has the following pins.
 3. Blocks
 =========
 
-Each block is one xschem schematic, and the top level is hand-written SPICE.
+The IP is made of five blocks. Each is one xschem schematic and is drawn in Magic by a
+short Tcl script, and the top level is hand-written SPICE. Every bench simulates the
+extracted netlist (capacitance only) of every block.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 82
+   :widths: 16 12 72
 
    * - Block
+     - View
      - Contents
    * - mixer_core
-     - four RF nfet_01v8_lvt sections with their pfet_01v8_lvt loads, 2 pF RF coupling
-       with 21 kohm bias resistors, LO coupling with VBP bias resistors
+     - drawn
+     - four 80/0.18 nfet_01v8_lvt RF devices and four 60/0.35 pfet_01v8_lvt loads in
+       common centroid with dummies, 2 pF RF and 1 pF LO couplings with 21 kohm bias
+       resistors, and four 50 kohm sense resistors that form SECM for the load loop
    * - transconductor
-     - four complementary pairs (2/0.15 NMOS, 16/0.35 PMOS) behind 0.1 pF and 0.5 pF
+     - drawn
+     - four complementary pairs (5/0.25 NMOS, 18/0.35 PMOS) behind 0.4 pF and 0.8 pF
        couplings, 0.2 Mohm gate filter resistors, anti-series pseudo-resistors and
-       settle switches, two complementary diode loads with enable feet
+       settle switches, two complementary diode loads, an 8.7 kohm poly load resistor
+       and 1 pF second-harmonic filters
    * - lo_buffer
-     - one self-biased inverter a phase with input coupling, switched feedback resistor
-       and footer
+     - drawn
+     - one self-biased inverter a phase (88/0.35 PMOS, 20/0.15 NMOS) with input coupling,
+       switched feedback resistor and footer
    * - bias
-     - weak-inversion beta multiplier, start-up, enable, the SETTLE one-shot and the
-       replicas for VBN, VBP, VGN, VGP, VBF and VBG
+     - drawn
+     - weak-inversion beta multiplier, start-up, enable, the load-loop amplifier, the
+       SETTLE logic and the replicas for VBN, VBP, VGN, VGP, VBF and VBG
    * - if_buffer
+     - drawn
      - 2 pF couplings into two 40/0.5 nfet_01v8_lvt followers with sinks, gate bias from
        VBG with settle switches, standard-threshold drain switches
 
@@ -86,7 +99,8 @@ Each block is one xschem schematic, and the top level is hand-written SPICE.
 =======================
 
 Every figure is taken at four corners, listed below. The gain row also runs every
-corner at 1.26 V and 1.44 V.
+corner at 1.26 V and 1.44 V. Each bench feeds the pins through 50 ohm per side and loads
+each IF pin with 1 pF and 10 kohm to VSS.
 
 .. list-table::
    :header-rows: 1
@@ -118,196 +132,18 @@ corner at 1.26 V and 1.44 V.
      - 85 C
      - low
 
-5. Performance
-==============
+5. Results
+==========
 
-The figures below come from one run of ``signoff run signoff/pictrio.toml`` on the
-schematic of every block, with estimated wire loads. No block is laid out yet, so no
-figure is extracted. The pins are driven through 50 ohm per side, the RF at -30 dBm,
-and the gain is taken in one coherent 500 ns window after 200 ns. Figures that miss
-their limit are marked, and each is listed in signoff/pending.
+@RESULTS@
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 16 13 13 13 15
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - Conversion gain at the corner's supply (dB)
-     - 13 at tt
-     - 16.40
-     -
-     -
-     -
-   * - Conversion gain at 1.26 V (dB)
-     - 10
-     - 15.42
-     - 11.93
-     - 14.92
-     - 12.13
-   * - Conversion gain at 1.44 V (dB)
-     - 10
-     - 16.31
-     - 19.03
-     - 16.46
-     - 11.49
-   * - SSB noise figure, estimate (dB)
-     - 15
-     - 12.97
-     - 18.18 (missed)
-     - 16.30 (missed)
-     - 19.81 (missed)
-   * - Power (mW)
-     - 13 at tt
-     - 9.22
-     -
-     -
-     -
-   * - Bias error 2 us after a 10 us ramp (%)
-     - 2
-     - 0.56
-     - 0.36
-     - 0.50
-     - 0.63
-   * - LO buffer bias error after the same ramp (%)
-     - 2
-     - 1.4e-6
-     - 2.2e-6
-     - 1.2e-6
-     - 1.6e-6
-   * - LO buffer loop phase margin (deg)
-     - 45
-     - 92.2
-     - 84.0
-     - 88.6
-     - 96.9
-   * - Supply current with EN low (uA)
-     - 1 at tt
-     - 0.0008
-     - 0.00007
-     - 0.0053
-     - 0.081
-   * - Ready time after EN (us)
-     - 3
-     - 0.71
-     - 1.11
-     - 1.11
-     - 0.61
-   * - IIP3 (dBm)
-     - -8 (model)
-     - not built
-     - not built
-     - not built
-     - not built
-
-The untrimmed IF offset is 6.87 mV, taken as the larger of the mean plus and minus three
-standard deviations over 30 fixed-seed mismatch samples at tt, against a limit of 20 mV.
-
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the output
-noise is taken from .noise at 2 MHz with the circuit frozen at 16 instants of the LO
-period, averaged, and referred to the source through the transient gain. The image band
-is included. The noise that LO harmonics fold in from the source, and flicker noise, are
-left out.
-
-The section node figures below show the headroom of the core over the LO cycle in the
-same runs.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Corner and supply
-     - Lowest node (V)
-     - LO ripple (mV)
-     - Gain (dB)
-     - Power (mW)
-   * - tt 1.35 V
-     - 0.349
-     - 356
-     - 16.40
-     - 9.22
-   * - tt 1.26 V
-     - 0.455
-     - 267
-     - 15.42
-     - 7.59
-   * - tt 1.44 V
-     - 0.255
-     - 448
-     - 16.31
-     - 11.03
-   * - ss_cold 1.26 V
-     - 0.782
-     - 134
-     - 11.93
-     - 6.29
-   * - ss_cold 1.44 V
-     - 0.509
-     - 304
-     - 19.03
-     - 9.67
-   * - ss_hot 1.26 V
-     - 0.457
-     - 255
-     - 14.92
-     - 7.79
-   * - ss_hot 1.44 V
-     - 0.237
-     - 442
-     - 16.46
-     - 11.09
-   * - ff_hot 1.26 V
-     - 0.286
-     - 358
-     - 12.13
-     - 8.80
-   * - ff_hot 1.44 V
-     - 0.174
-     - 512
-     - 11.49
-     - 12.62
-
-VBP follows a PMOS diode near its threshold in series with an NMOS diode, so the load's
-gate overdrive shrinks at the fast hot corner, where the first replica left the load too
-strong (design notes, section 4). At ss_cold and 1.26 V the replica reaches its supply
-limit (VBP near 40 mV), the load is strongly on, the LO ripple is small and the gain is
-the lowest of the slow corners. At ff_hot and 1.44 V the node reaches 0.174 V at the LO
-peak, and 4 of the 16 frozen noise instants there have an RF device out of saturation,
-which raises the noise estimate at that corner.
-
-The section node capacitance Cn is 154 fF at 1452 MHz at tt, against the 0.2 pF of the
-gain budget, with 5.7 mS of node conductance at the operating point (scratch AC run of
-the whole IP from the tt conversion_gain deck of the same run, LO idle, test current
-into one section node, which carries its RF device, its load, its wire estimate and its
-pair through the coupling).
-
-6. Waveforms
-============
-
-The plot below shows the differential IF output over the coherent window and two section
-nodes over four LO periods, from the conversion_gain bench of the same run at tt
-(schematic).
-
-.. image:: if_waveform.png
-
-7. Enable and start-up
-======================
-
-With EN low every block is switched off and the IP draws 0.8 nA at tt. After EN rises
-with the LO running, every bias point, pair gate and follower gate is within 2 % of its
-value in 0.71 us at tt, and in at most 1.11 us at the other corners. After a 10 us supply ramp with EN high, every bias point is
-within 0.63 % 2 us after the ramp ends at all four corners.
-
-8. Area
+6. Area
 =======
 
-The mixer core and the transconductor are drawn. The table gives their bounding boxes
-from the signoff runs of their own configurations. The LO buffer, the IF buffer and the
-bias are not drawn yet.
+Every block is drawn. The table gives the bounding boxes from the signoff runs of the
+blocks' own configurations in @RUN@, where each has zero DRC errors and an LVS match.
+The top level is not drawn, so the IP's area is the sum of the blocks before routing
+between them.
 
 .. list-table::
    :header-rows: 1
@@ -321,16 +157,114 @@ bias are not drawn yet.
      - 98.4 um
      - 10630 um2
    * - transconductor
-     - 128.8 um
-     - 161.3 um
-     - 20770 um2
+     - 121.1 um
+     - 165.7 um
+     - 20073 um2
+   * - lo_buffer
+     - 75.6 um
+     - 56.7 um
+     - 4286 um2
+   * - if_buffer
+     - 54.1 um
+     - 93.6 um
+     - 5066 um2
+   * - bias
+     - 117.6 um
+     - 126.9 um
+     - 14931 um2
+   * - sum
+     -
+     -
+     - 54986 um2
 
 .. image:: mixer_core_layout.png
 
 .. image:: transconductor_layout.png
 
-9. Simulation time
-==================
+.. image:: lo_buffer_layout.png
 
-One 1 us transient of the whole IP at tt, with a 20 ps step on one thread, took 53 s
-(ngspice 45, schematic; one 1 us pass of the tt conversion_gain deck of the same run).
+.. image:: if_buffer_layout.png
+
+.. image:: bias_layout.png
+
+7. Power by block
+=================
+
+The table gives the supply power of each block with the LO at 0 dBm and the RF idle,
+averaged over 500 ns after 2 us, from bench/power_blocks.sp (`make power_blocks`, which
+feeds each block through its own 0 V source). The runs are signoff sim at each corner on
+main after the transconductor merge, with both drawn blocks extracted. The totals agree
+with the power of the conversion_gain runs within 0.1 mW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt (mW)
+     - ss_cold (mW)
+     - ss_hot (mW)
+     - ff_hot (mW)
+   * - lo_buffer
+     - 2.03
+     - 1.22
+     - 1.45
+     - 3.21
+   * - mixer_core
+     - 5.26
+     - 3.28
+     - 4.49
+     - 8.35
+   * - transconductor
+     - 1.18
+     - 0.89
+     - 0.85
+     - 1.38
+   * - if_buffer
+     - 0.38
+     - 0.19
+     - 0.33
+     - 0.61
+   * - bias
+     - 0.19
+     - 0.10
+     - 0.16
+     - 0.31
+   * - total
+     - 9.03
+     - 5.68
+     - 7.27
+     - 13.87
+
+The mixer core takes 58 % to 62 % of the power at every corner, and the LO buffer
+most of the rest.
+
+8. Open rows
+============
+
+Every row below stands in signoff/pending with its reason and best figure, and is still
+run and printed by CI.
+
+@OPEN@
+
+9. Curves
+=========
+
+@CURVES@
+
+10. Model
+=========
+
+@MODEL@
+
+11. Enable and start-up
+=======================
+
+@ENABLE@
+
+12. Simulation time
+===================
+
+The longest transient of CI, the measured pass of conversion_gain with the search ahead
+of it, simulates 1.80 us at ss_hot in 209 s on one thread (signoff sim on main after
+the transconductor merge, both drawn blocks extracted), about 116 s for each 1 us with a
+20 ps step, within the 5 minutes that the plan allows an extracted 1 us transient.
