@@ -1727,3 +1727,33 @@ same way, but SREF moves by no more than 0.25 %, because the drop is set by rati
 diode. Every block current in the IP follows RREF, so the choice between resizing RREF for
 the extracted model and drawing it as one piece is left open here. The layout draws the
 schematic's length.
+
+16.4 Start-up error from the VBP spine
+--------------------------------------
+
+With the extracted bias in the whole IP, bias_startup read 2.82 % at tt against 2 %
+(signoff sim bias_startup at tt, every block extracted), where the schematic bias with
+the same extracted blocks read 0.77 %. The worst points were the follower gates, 30 mV
+low for about 200 ns just as SETTLE fell. OUTP and OUTN dipped together by 30 mV,
+because VBP fell by 4.5 mV, the section nodes rose by 2.6 mV and the pair gates
+followed them through their couplings. The VBP spine ran 0.85 um from the hold_src
+spine on one side and the SETTLE spine on the other, which coupled 5.6 fF and 2.8 fF of
+the release edge onto the load-loop output. Removing only the couplings between the bias
+outputs and the logic nets from the extracted netlist brought the error back to 1.03 %,
+while 2 pF of ideal decoupling on VGN and VGP left it at 2.82 %, so VBP was the path.
+The VBP spine moved to x = 46.85 um, between the pbias and VBF spines, which are quiet at
+release. Its largest coupling to a logic net is now 1.2 fF (window_high), and the 10 us
+ramp reads 0.85 % at tt (ngspice on the bench deck with the redrawn bias, 10 us ramp
+only). The block keeps zero DRC errors and its LVS match.
+
+16.5 Every block extracted
+--------------------------
+
+RREF keeps the schematic's drawn length. The load resistor of the transconductor and the
+core's bias and sense resistors are extracted with the same res_high_po_0p35 model, so
+the pairs' Gm, set by the reference current through RREF, still follows the load
+resistor's conductance. How the 0.34 dB of gain lost at tt splits between the buffers'
+wiring and the lower block current was not run. With every block extracted, signoff sim at tt gives 17.80 dB of gain (17.43 dB at
+1.26 V and 17.96 dB at 1.44 V), 8.81 mW, a noise estimate of 14.94 dB, and a load-loop
+phase margin of 58.9 deg, against 18.14 dB, 9.05 mW, 14.64 dB and 61.8 deg with the core
+and transconductor alone extracted.

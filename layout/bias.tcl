@@ -462,7 +462,7 @@ spine_checked VSS_hold 65.15 {nb_u/VSS} [list $hold_edge]
 # outputs and inputs
 foreach entry {
     {VBN          38.40 {pb_u/VBN nb_u/VBN nb_o/VBN}}
-    {VBP          41.25 {ab_u/VBP mb_u/VBP lb_u/VBP}}
+    {VBP          46.85 {ab_u/VBP mb_u/VBP lb_u/VBP}}
     {VGN          42.95 {pb_u/VGN nb_u/VGN nb_o/VGN}}
     {VGP          61.50 {rb_u/VGP pb_u/VGP pb_o/VGP lb_u/VGP}}
     {VBF          47.90 {pb_u/VBF nb_u/VBF nb_o/VBF}}
