@@ -254,7 +254,65 @@ run and printed by CI.
 10. Model
 =========
 
-@MODEL@
+The Verilog-A model (model/pictrio.va) has the pins of the IP. Each section node stores
+charge, Cn dV/dt = iP - iN, with the RF device and load currents fitted from DC sweeps of
+one section with its node forced, and the pair currents and diode load voltages fitted
+over the whole window that the LO ripple drives them across. The model bench fits every
+parameter from sweeps of the corner's own extracted blocks and runs the model beside the
+transistors at each corner. The intercept row is judged on the model, and the model's
+gain is held within 1 dB of the transistors; both are in the results table.
+
+The longer sweeps run outside CI as make targets. The table gives the model gain against
+the LO power, with the LO swing fitted again at each power, and the model intercept at
+0 dBm (make model_sweeps at 8c0a0a4, model fitted on the extracted mixer core and
+transconductor with the other blocks as schematics, model figures).
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO power
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - -6 dBm
+     - 17.57 dB
+     - 17.36 dB
+     - 16.57 dB
+     - 13.60 dB
+   * - -3 dBm
+     - 18.19 dB
+     - 19.22 dB
+     - 17.44 dB
+     - 14.26 dB
+   * - 0 dBm
+     - 18.60 dB
+     - 20.41 dB
+     - 17.87 dB
+     - 14.65 dB
+   * - +3 dBm
+     - 18.81 dB
+     - 20.96 dB
+     - 18.09 dB
+     - 14.89 dB
+   * - IIP3 at 0 dBm
+     - -13.21 dBm
+     - -13.42 dBm
+     - -14.62 dBm
+     - -8.26 dBm
+   * - IM3 slope, -65 dBm to -55 dBm
+     - 3.02
+     - 2.98
+     - 3.04
+     - 3.11
+
+The gain stays above 10 dB from -6 dBm to +3 dBm of LO at every corner. The intercept is
+set by the back end: with only the pairs nonlinear the model reads -10.5 dBm at tt, with
+only the diode loads -10.1 dBm and with only the core -6.6 dBm. A two-tone run on the
+transistors (make iip3_transistors at 6f9ba15, the -35 dBm level) reads about -14.5 dBm
+at tt. The design notes
+(section 13) hold the whole LO sweep, the stage split and the attempts on the
+intercept.
 
 11. Enable and start-up
 =======================

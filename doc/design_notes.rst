@@ -1132,6 +1132,14 @@ The enable bench takes a parameter rising. With rising=0 it runs only the EN-low
 transient, about 40 s, and the off-current rows ask for it at every corner (0.0064 uA at
 ss 85 C, signoff sim). The EN-rising run now prints its own 5 us of simulated time.
 
+With every block extracted, the clean-clone CI run at eabc99a took 3888 s, the pictrio
+spec check 3295 s and its two faults 514 s. The EN-rising enable run at tt took about
+19 minutes on one thread and each conversion_gain or noise run about 9, against about
+5 before the LO buffer, IF buffer and bias were extracted. That run ended in SIGNOFF FAIL
+only because the model_gain_error row, met at every corner with the bias extracted
+(+0.94 dB at ff_hot), still stood in the pending list. The 30 minute target stays
+missed (pending ci_time).
+
 13. Model and intercept
 =======================
 
@@ -1470,6 +1478,11 @@ OUTP also sits lower on transistors (0.494 V against 0.566 V at tt, 0.425 V agai
 0.445 V at ss -20 C). The model needs the IF common mode, or the net pair current that
 sets it, from the transistor steady state of its corner, which is not built yet. This is
 one recorded attempt on the row.
+
+With the LO buffer, IF buffer and bias extracted as well, the error reads +0.63 dB at
+tt, -0.13 dB at ss -20 C, +0.07 dB at ss 85 C and +0.94 dB at ff 85 C (clean-clone CI run
+at eabc99a), so the row is met at every corner, with 0.06 dB of margin at ff 85 C. What
+moved it was not split out.
 
 13.7 Fault in the drawn transconductor
 --------------------------------------

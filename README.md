@@ -22,30 +22,43 @@ below VDD by moving the load gate bias VBP.
 
 ## Results
 
-The table gives the figures of a clean-clone `.ci/run` at commit 2ba7f55 (the circuits of this landing; later commits change
-documents and the pending list only), from
-`signoff run signoff/pictrio.toml`, at the typical corner (tt, 1.35 V, 27 C) unless a row names a corner. The
-mixer core is its extracted layout (capacitance only); the transconductor, LO buffer, IF buffer and bias are
-schematics. The corners and the open rows are in doc/datasheet.rst, doc/design_notes.rst and signoff/pending.
+The table gives the figures of a clean-clone `.ci/run` at commit eabc99a, from
+`signoff run signoff/pictrio.toml`, at the typical corner (tt, 1.35 V, 27 C) unless a row
+names a corner. Every block is its extracted layout (capacitance only); IIP3 and the gain
+error are figures of the Verilog-A model fitted at each corner. Later commits change
+documents and the pending list only. The figures at every corner are in
+doc/datasheet.rst, and each open row with its reason in signoff/pending.
 
-| Figure | Limit | Figure (extracted core, other blocks schematic) |
+| Figure | Limit | Figure (every block extracted) |
 |---|---|---|
-| Conversion gain | at least 13 dB | 19.02 dB |
-| Conversion gain, worst corner and supply end | at least 10 dB (extracted) | 14.00 dB at ff_hot and 1.26 V (up to 21.71 dB at ss_cold and 1.44 V) |
-| Conversion gain over 10 mismatch samples (stretch, `make gain_mismatch`) | at least 13 dB | 18.53 dB lowest (CI run at e34c46e) |
-| SSB noise figure (estimate from 16 frozen LO phases) | at most 15 dB (extracted) | 12.02 dB at tt, 15.25 dB at ss_hot, not met (pending) |
-| Power | at most 13 mW | 9.07 mW |
-| IF offset, 3 sigma of 30 mismatch samples | at most 20 mV | 5.20 mV |
-| Bias error 2 us after a 10 us supply ramp, worst corner | at most 2 % | 1.08 % at ss_cold |
-| LO buffer loop phase margin, worst corner | at least 45 deg | 84.0 deg |
-| Load loop phase margin with the LO running, worst corner | at least 45 deg | 61.0 deg |
-| Supply current with EN low | at most 1 uA | 0.0009 uA |
-| Ready time after EN rises with the LO running | at most 3 us | 1.61 us (4.41 us at ss_hot, printed only) |
-| IIP3 | at least -8 dBm (model) | not built yet |
+| Conversion gain | at least 13 dB | 17.80 dB |
+| Conversion gain, worst corner and supply end | at least 10 dB | 12.96 dB at ff_hot and 1.26 V (up to 19.92 dB at ss_cold and 1.26 V) |
+| Conversion gain over 10 mismatch samples (stretch, `make gain_mismatch`) | at least 13 dB | 18.53 dB lowest (core alone extracted, CI run at e34c46e) |
+| SSB noise figure (estimate from 16 frozen LO phases) | at most 15 dB | 14.94 dB at tt, 17.86 dB at ff_hot, not met (pending) |
+| IIP3 (model) | at least -8 dBm | -12.94 dBm at tt, -14.29 dBm at ss_hot, not met (pending) |
+| Model gain less transistor gain, worst corner | within 1 dB | +0.94 dB at ff_hot |
+| Power | at most 13 mW | 8.81 mW |
+| IF offset, mean and 3 sigma of 30 mismatch samples | within 20 mV | -4.04 mV to +2.95 mV |
+| Bias error 2 us after a 10 us supply ramp, worst corner | at most 2 % | 1.31 % at ss_cold |
+| LO buffer bias error after the same ramp, worst corner | at most 2 % | 0.0013 % at ss_cold |
+| LO buffer loop phase margin, worst corner | at least 45 deg | 86.5 deg at ss_cold |
+| Load loop phase margin with the LO running, worst corner | at least 45 deg | 58.9 deg at tt |
+| Supply current with EN low | at most 1 uA | 0.0011 uA (0.080 uA at ff_hot, printed only) |
+| Ready time after EN rises with the LO running | at most 3 us | 1.71 us |
 
-The drawn blocks each have their own configuration: mixer_core (10630 um2, 108.0 x 98.4 um) ends in SIGNOFF
-PASS, with its largest section node at 105 fF against 200 fF, and the transconductor (20073 um2,
-121.1 x 165.7 um) in SIGNOFF OPEN, because its pairs load each section node with 56.0 fF to 78.6 fF against 50 fF.
+Each block also has a configuration of its own, which checks DRC, LVS and one figure of
+the extracted block. All five have zero DRC errors and an LVS match.
+
+| Block | Width x height | Area | Verdict of its own configuration |
+|---|---|---|---|
+| mixer_core | 108.0 x 98.4 um | 10630 um2 | SIGNOFF PASS (largest section node 105 fF against 200 fF) |
+| transconductor | 121.1 x 165.7 um | 20073 um2 | SIGNOFF OPEN (pairs load each section node with 56.0 fF to 78.6 fF against 50 fF) |
+| lo_buffer | 75.6 x 56.7 um | 4286 um2 | SIGNOFF PASS (loop margin 86.5 deg at ss_cold) |
+| if_buffer | 54.1 x 93.6 um | 5066 um2 | SIGNOFF PASS |
+| bias | 117.6 x 126.9 um | 14931 um2 | SIGNOFF PASS |
+
+The top level is hand-written SPICE and not drawn, so the blocks sum to 54986 um2
+before the wiring between them.
 
 ## Set-up
 
