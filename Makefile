@@ -43,7 +43,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@if grep -qiE '^(error|fatal)' build/xschem/$*.log; then cat build/xschem/$*.log; exit 1; fi
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* to $@"; cat build/xschem/$*.log; exit 1; }
 
-sim: netlists model
+sim: netlists model layout
 	@for bench in conversion_gain noise offset bias_startup lo_loop load_loop enable model; do \
 		signoff sim signoff/pictrio.toml $$bench --corner tt || exit 1; \
 	done

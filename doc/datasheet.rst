@@ -135,13 +135,212 @@ each IF pin with 1 pF and 10 kohm to VSS.
 5. Results
 ==========
 
-@RESULTS@
+The table gives every row of the specification at each corner, from the clean-clone CI run at eabc99a (signoff
+run of signoff/pictrio.toml). Every block is its extracted layout with capacitance only.
+The intercept and the gain error are figures of the Verilog-A model, fitted in the same
+run from sweeps of the corner's own extracted blocks. A row with one figure is judged at
+tt only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 11 11 11 11 14
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Source
+   * - Conversion gain at the corner's supply
+     - min 13 dB
+     - 17.80 dB
+     -
+     -
+     -
+     - extracted
+   * - Conversion gain at 1.26 V
+     - min 10 dB
+     - 17.43 dB
+     - 19.92 dB
+     - 16.84 dB
+     - 12.96 dB
+     - extracted
+   * - Conversion gain at 1.44 V
+     - min 10 dB
+     - 17.96 dB
+     - 19.89 dB
+     - 18.00 dB
+     - 13.98 dB
+     - extracted
+   * - Supply power, LO and RF applied
+     - max 13 mW
+     - 8.81 mW
+     -
+     -
+     -
+     - extracted
+   * - SSB noise figure estimate
+     - max 15 dB
+     - 14.94 dB
+     - 16.63 dB (missed)
+     - 17.66 dB (missed)
+     - 17.86 dB (missed)
+     - extracted
+   * - IIP3
+     - min -8 dBm
+     - -12.94 dBm (missed)
+     - -13.85 dBm (missed)
+     - -14.29 dBm (missed)
+     - -8.12 dBm (missed)
+     - model
+   * - Model gain less transistor gain
+     - within 1 dB
+     - +0.63 dB
+     - -0.13 dB
+     - +0.07 dB
+     - +0.94 dB
+     - model and extracted
+   * - IF offset, mean and 3 sigma of 30 samples
+     - within 20 mV
+     - -4.04 mV to +2.95 mV
+     -
+     -
+     -
+     - extracted
+   * - Bias error 2 us after a 10 us supply ramp
+     - max 2 %
+     - 0.85 %
+     - 1.31 %
+     - 0.91 %
+     - 0.99 %
+     - extracted
+   * - LO buffer bias error after the same ramp
+     - max 2 %
+     - 0.0004 %
+     - 0.0013 %
+     - 0.0006 %
+     - 0.0002 %
+     - extracted
+   * - LO buffer loop phase margin
+     - min 45 deg
+     - 94.4 deg
+     - 86.5 deg
+     - 90.8 deg
+     - 98.2 deg
+     - extracted
+   * - Load loop phase margin, LO running
+     - min 45 deg
+     - 58.9 deg
+     - 60.7 deg
+     - 59.1 deg
+     - 62.1 deg
+     - extracted
+   * - Supply current with EN low
+     - max 1 uA
+     - 0.0011 uA
+     - 0.0003 uA
+     - 0.0066 uA
+     - 0.080 uA
+     - extracted
+   * - Ready time after EN rises, LO running
+     - max 3 us
+     - 1.71 us
+     -
+     -
+     -
+     - extracted
+
+The stretch rows of the specification (noise estimate at most 12 dB, IIP3 at least
+-4 dBm) are missed at every corner with the same figures. The frozen-LO noise states
+hold every node within 0.0093 mV of its sample. The next table gives the stage split of
+the gain and the supply power at both supply ends, from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner and supply
+     - Gain
+     - Core
+     - Back end
+     - Lowest section node
+     - Power
+     - Gate error in window
+   * - tt, 1.26 V
+     - 17.43 dB
+     - 7.05 dB
+     - 10.38 dB
+     - 0.349 V
+     - 7.16 mW
+     - 68.9 mV
+   * - tt, 1.35 V
+     - 17.80 dB
+     - 7.30 dB
+     - 10.49 dB
+     - 0.385 V
+     - 8.81 mW
+     - 13.1 mV
+   * - tt, 1.44 V
+     - 17.96 dB
+     - 7.48 dB
+     - 10.48 dB
+     - 0.430 V
+     - 10.67 mW
+     - 46.4 mV
+   * - ss_cold, 1.26 V
+     - 19.92 dB
+     - 8.05 dB
+     - 11.86 dB
+     - 0.391 V
+     - 5.51 mW
+     - 139.1 mV
+   * - ss_cold, 1.44 V
+     - 19.89 dB
+     - 8.77 dB
+     - 11.12 dB
+     - 0.399 V
+     - 8.74 mW
+     - 45.1 mV
+   * - ss_hot, 1.26 V
+     - 16.84 dB
+     - 6.34 dB
+     - 10.50 dB
+     - 0.384 V
+     - 7.04 mW
+     - 128.8 mV
+   * - ss_hot, 1.44 V
+     - 18.00 dB
+     - 7.06 dB
+     - 10.94 dB
+     - 0.451 V
+     - 10.28 mW
+     - 9.7 mV
+   * - ff_hot, 1.26 V
+     - 12.96 dB
+     - 4.87 dB
+     - 8.08 dB
+     - 0.430 V
+     - 9.29 mW
+     - 16.6 mV
+   * - ff_hot, 1.44 V
+     - 13.98 dB
+     - 5.23 dB
+     - 8.74 dB
+     - 0.550 V
+     - 13.59 mW
+     - 25.6 mV
+
+The gate error is the largest distance of a coupled gate from its searched steady state
+inside the measured window, which the gain figures carry (signoff/pending,
+gate_window_error).
 
 6. Area
 =======
 
 Every block is drawn. The table gives the bounding boxes from the signoff runs of the
-blocks' own configurations in @RUN@, where each has zero DRC errors and an LVS match.
+blocks' own configurations in the clean-clone CI run at eabc99a (the transconductor in its own signoff run after
+its merge), where each has zero DRC errors and an LVS match.
 The top level is not drawn, so the IP's area is the sum of the blocks before routing
 between them.
 
@@ -244,12 +443,57 @@ most of the rest.
 Every row below stands in signoff/pending with its reason and best figure, and is still
 run and printed by CI.
 
-@OPEN@
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Row
+     - Best figure and reason
+   * - noise_figure
+     - 14.94 dB at tt, 16.63 dB at ss_cold, 17.66 dB at ss_hot and 17.86 dB at ff_hot
+       against 15 dB. The extracted pairs load each section node with 56 fF to 79 fF and
+       cost about 1 dB of gain. Attempts in design notes 11.2 and 11.3.
+   * - iip3
+     - -12.94 dBm at tt to -14.29 dBm at ss_hot on the model, against -8 dBm. The pairs
+       and the diode loads at the IF node set it. Three attempts reached at best
+       -10.10 dBm at tt for 1 dB less gain (design notes 13.5).
+   * - pair_capacitance
+     - The transconductor's own row: 56.0 fF to 78.6 fF on each section node against
+       50 fF, out of reach by wiring with the chosen couplings (design notes 10.6).
+   * - quadrature
+     - The I/Q pair is planned (doc/quadrature_plan.rst) and its plan reviewed, but not
+       built.
+   * - stage_targets
+     - The plan's stage budget is missed at ff_hot and 1.26 V (total 12.96 dB against
+       14 dB, core 4.87 dB against 5 dB, back end 8.08 dB against 9 dB) and in its
+       spread (6.96 dB against 4 dB) and noise target (13.5 dB).
+   * - gate_window_error, settle_*, vbg_headroom, lo_duty_margin, if_dc_level,
+       noise_lo_harmonics, ready_ss_hot
+     - Design findings with their measured figures in signoff/pending: coupled gates up
+       to 139 mV off their searched state in the window, a 1 us supply ramp 42.6 % off at
+       ss_cold, SETTLE held 90 us to 168 us after power-up, the SETTLE window that can
+       stick, no SETTLE latch, the VBG headroom and IF level at the corners, LO duty
+       error up to 3.52 %, and the ready time at ss_hot (4.41 us).
+   * - ci_time
+     - CI took 3888 s on 8 cores against the 30 minute target.
 
 9. Curves
 =========
 
-@CURVES@
+The plots are drawn by doc/plot_datasheet.py and doc/plot_waveforms.py from the clean-clone CI run at eabc99a,
+every block extracted. The two-tone plot is the model at tt, with the fundamental and
+the third-order products extrapolated at slopes of 1 and 3 from the lowest level.
+
+.. image:: gain_supply.png
+
+.. image:: noise_corner.png
+
+.. image:: im3.png
+
+.. image:: if_waveform.png
+
+The IF waveform is the differential output of the conversion_gain run at tt over its
+measured window.
 
 10. Model
 =========
@@ -317,7 +561,50 @@ intercept.
 11. Enable and start-up
 =======================
 
-@ENABLE@
+EN low opens the bias reference and pulls every block's bias to its off state. The IP
+then draws 0.0011 uA at tt and at most 0.080 uA at ff_hot (enable bench, EN low, LO idle).
+With the LO running, EN rising brings every bias point within 2 % after 1.71 us at tt.
+The same run at ss_hot read 4.41 us and at ss_cold 2.81 us (make ready_corners, core alone
+extracted, listed as ready_ss_hot).
+
+At power-up with EN high, SETTLE holds the fast-settle switches closed while VDD rises and
+until the load loop has settled. The table gives the bias error 2 us after supply ramps
+of 1 us, 10 us and 100 us, and the time from the end of the ramp until SETTLE falls
+(bias_startup, the clean-clone CI run at eabc99a, extracted). Only the 10 us ramp is a
+row of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1 us ramp
+     - 10 us ramp
+     - 100 us ramp
+     - SETTLE falls after
+   * - tt
+     - 0.91 %
+     - 0.85 %
+     - 0.89 %
+     - 121 us
+   * - ss_cold
+     - 42.6 %
+     - 1.31 %
+     - 0.71 %
+     - 168 us
+   * - ss_hot
+     - 4.40 %
+     - 0.91 %
+     - 0.90 %
+     - 157 us
+   * - ff_hot
+     - 0.94 %
+     - 0.99 %
+     - 0.95 %
+     - 90 us
+
+A 1 ms ramp at tt (make ramp_1ms, schematic) gave 0.51 %, with SETTLE falling 68 us after
+the ramp. The 1 us ramp at ss_cold and ss_hot and the long SETTLE hold stay open in
+signoff/pending.
 
 12. Simulation time
 ===================

@@ -86,7 +86,8 @@ bench, figure or test that covers it.
        visits, and has no node pole.
      - Each model section stores charge at its node, with currents fitted with the node
        forced and the capacitance from an AC run.
-     - ``model.gain_error_db`` (the model is not built yet, so the row is pending)
+     - ``model.gain_error_db`` at every corner (row model_gain_error, met, +0.94 dB at
+       ff_hot in the clean-clone CI run at eabc99a)
    * - R8
      - high
      - LO ripple at a section node reaches the pair gates, and no pair bias kept both
@@ -126,14 +127,16 @@ bench, figure or test that covers it.
      - A square-law PMOS diode load limits IIP3 to about -15 dBm at the planned gain.
      - The load is a complementary diode pair with equal k, whose current is linear in
        voltage while both devices conduct.
-     - ``model.iip3_dbm`` (pending with the model)
+     - ``model.iip3_dbm`` at every corner (row iip3, missed, -14.29 dBm at ss_hot in the
+       clean-clone CI run at eabc99a, pending); the design notes split it by stage
    * - S4
      - medium
      - The noise budget omitted signal losses and understated the pair noise, so the
        15 dB row has no margin.
      - The noise figure is measured, and the design notes keep the budget against it.
-       Still open: the estimate is 12.97 dB at tt but misses 15 dB at ss_cold, ss_hot and
-       ff_hot on the schematic, and the row is in the pending list.
+       Still open: with every block extracted the estimate is 14.94 dB at tt but misses
+       15 dB at ss_cold, ss_hot and ff_hot (17.86 dB, clean-clone CI run at eabc99a), and
+       the row is in the pending list.
      - ``noise.nf_ssb_db`` at every corner
    * - V1
      - high

@@ -32,11 +32,16 @@ SUPPLY  = {"tt": 1.35, "ss_cold": 1.26, "ss_hot": 1.26, "ff_hot": 1.44}
 # Values
 # ---------------------------------------------------------------------------
 
+PLOTTED = {"gain", "noise_figure"}
+
+
 def read_values(path):
-    """{(row, corner, vdd or None): value} from a values.csv of signoff."""
+    """{(row, corner, vdd or None): value} of the plotted rows from a values.csv of signoff."""
     values = {}
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
+            if record["row"] not in PLOTTED:
+                continue
             match = re.fullmatch(r"(\w+)(?: vdd=([\d.]+))?", record["where"].strip())
             if not match:
                 raise SystemExit(f"{path}: unread place {record['where']!r}")
@@ -79,7 +84,7 @@ def noise_corner(values, out):
     figures = [need(values, ("noise_figure", corner, None)) for corner in CORNERS]
     axes.bar(CORNERS, figures, color="tab:blue")
     axes.axhline(15, color="k", lw=0.8, ls="--")
-    axes.text(-0.4, 15.2, "limit 15 dB", fontsize=8)
+    axes.text(-0.3, 14.2, "limit 15 dB", fontsize=8, va="top", color="white")
     for index, value in enumerate(figures):
         axes.text(index, value + 0.2, f"{value:.2f}", ha="center", fontsize=8)
     axes.set_ylim(0, max(figures) + 2)
@@ -116,7 +121,7 @@ def im3(folder, out):
     figure, axes = plt.subplots(figsize=(5.6, 3.6), dpi=90)
     axes.plot(level, fundamental_db, "o-", label="fundamental")
     axes.plot(level, intermod_db, "s-", label="IM3")
-    span = np.linspace(level[0], level[-1] + 15, 50)
+    span = np.linspace(level[0], level[-1] + 47, 50)
     axes.plot(span, fundamental_db[0] + (span - level[0]), "C0:", lw=0.8)
     axes.plot(span, intermod_db[0] + 3 * (span - level[0]), "C1:", lw=0.8)
     axes.set_xlabel("input power per tone (dBm)")

@@ -26,7 +26,7 @@ The table gives the figures of a clean-clone `.ci/run` at commit eabc99a, from
 `signoff run signoff/pictrio.toml`, at the typical corner (tt, 1.35 V, 27 C) unless a row
 names a corner. Every block is its extracted layout (capacitance only); IIP3 and the gain
 error are figures of the Verilog-A model fitted at each corner. Later commits change
-documents and the pending list only. The figures at every corner are in
+documents, the pending list and the `make sim` target, which CI does not call. The figures at every corner are in
 doc/datasheet.rst, and each open row with its reason in signoff/pending.
 
 | Figure | Limit | Figure (every block extracted) |
@@ -69,17 +69,23 @@ rows stay open it ends in SIGNOFF OPEN, and each open row is listed with its rea
 signoff/pending.
 
 ```
-make sim        # netlists from xschem, then every bench at the typical corner
-make layout     # the drawn blocks from their Magic Tcl scripts, into build/layout
-make check      # pytest, then signoff run on every configuration in signoff/
-make crossings  # each block's shortest bench at the corner crossings (outside CI)
-make ramp_1ms   # the 1 ms supply ramp (outside CI), CORNER=tt by default
-make gain_mismatch  # conversion_gain over ten mismatch samples at tt (outside CI)
-make ready_corners  # EN rising with the LO at every corner (outside CI)
+make sim               # netlists, model and every bench at the typical corner
+make layout            # the five blocks from their Magic Tcl scripts, into build/layout
+make model             # the Verilog-A model, compiled by OpenVAF
+make check             # pytest, then signoff run on every configuration in signoff/
+make crossings         # each block's shortest bench at the corner crossings (outside CI)
+make ramp_1ms          # the 1 ms supply ramp (outside CI), CORNER=tt by default
+make gain_mismatch     # conversion_gain over ten mismatch samples at tt (outside CI)
+make ready_corners     # EN rising with the LO at every corner (outside CI)
+make power_blocks      # supply power of each block at every corner (outside CI)
+make model_sweeps      # model gain against LO power and IIP3 at every corner (outside CI)
+make iip3_transistors  # two-tone run on the transistors at tt (outside CI)
 ```
 
 `.ci/run` installs the Python packages, calls `make check` and prints signoff/pending.
-The plots in doc/ are drawn by doc/plot_waveforms.py, which also needs matplotlib.
+The plots in doc/ are drawn by doc/plot_datasheet.py and doc/plot_waveforms.py from the
+files of a signoff run, which need matplotlib, and by layout/plot.py from the GDS, which
+needs the klayout module ($PYTHON_EXE).
 
 ## Contents
 
@@ -87,9 +93,10 @@ The plots in doc/ are drawn by doc/plot_waveforms.py, which also needs matplotli
 |---|---|
 | xschem | the five leaf schematics and symbols, two of them typed out by the gen_*.py scripts beside them |
 | spice | pictrio.spice, the hand-written top level |
-| layout | one Magic Tcl script a drawn block, draw.tcl with the drawing procedures they share, and plot.py for the layout pictures |
+| layout | one Magic Tcl script a block, draw.tcl with the drawing procedures they share, and plot.py for the layout pictures |
 | bench | one ngspice deck a bench, the load-loop start and the coupled-gate search that the gain, noise and offset decks include, and crossings.toml |
-| measure | tone amplitude, conversion gain and noise figure code called by the benches |
+| measure | tone amplitude, conversion gain, intercept and noise figure code called by the benches |
+| model | the Verilog-A model, its fit from block sweeps and the model bench |
 | signoff | the sign-off configurations (the whole IP, and one a drawn block), the locked limits copy and the pending list |
 | tests | pytest tests, cases written here and the planted fault patches |
-| doc | datasheet, design review, design notes and plots |
+| doc | datasheet, design review, design notes, the quadrature plan and plots |
