@@ -27,7 +27,7 @@ build/model/pictrio.osdi: model/pictrio.va
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
 # the script writes the .mag, its generated device cells and the GDS
-build/layout/%.gds: layout/%.tcl layout/draw.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rows.tcl
 	@mkdir -p build/layout
 	@rm -f build/layout/$*.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< build/layout > build/layout/$*.log 2>&1

@@ -11,7 +11,9 @@ file mkdir $out_dir
 cd $out_dir
 
 set port_order {VDD VSS EN SECM VBN VBP VGN VGP VBF VBG SETTLE}
+set top_cell bias
 source $draw_procs
+source [file join [file dirname $draw_procs] rows.tcl]
 
 # A .mag left by an earlier run would be loaded and drawn over.
 file delete -force bias.mag
@@ -20,158 +22,9 @@ select top cell
 edit
 
 # ---------------------------------------------------------------------------
-# Buses and spines
-# ---------------------------------------------------------------------------
-# Every terminal drops on metal1 to a metal2 bus of its own band, and buses
-# of one net are joined by a metal3 spine. Spines may cross the rows, which
-# carry nothing above metal2.
-set bus_pitch 0.5
-set buses [dict create]
-proc bus {key y} {
-    global buses
-    dict set buses $key [list $y {}]
-}
-proc bus_y {key} {
-    global buses
-    return [lindex [dict get $buses $key] 0]
-}
-proc reach {key x} {
-    global buses
-    lassign [dict get $buses $key] y xs
-    lappend xs $x
-    dict set buses $key [list $y $xs]
-}
-
-set drops [dict create]
-proc drop {key x y {width 0.26}} {
-    global drops
-    set bus [bus_y $key]
-    vwire metal1 $x $y $bus $width
-    via via1 $x $bus
-    reach $key $x
-    dict lappend drops $key $x
-}
-
-# A via2 stacked on a via1 breaks the via1 rules, so a spine must miss
-# every drop on the buses that it taps.
-proc spine {x keys {extra {}}} {
-    global drops
-    set ys $extra
-    foreach key $keys {
-        if {[dict exists $drops $key]} {
-            foreach drop_x [dict get $drops $key] {
-                if {abs($drop_x - $x) < 0.5} {error "spine at $x lands on a drop of $key"}
-            }
-        }
-        set y [bus_y $key]
-        lappend ys $y
-        via via2 $x $y
-        reach $key $x
-    }
-    vwire metal3 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
-}
-
-# ---------------------------------------------------------------------------
 # Transistor rows
 # ---------------------------------------------------------------------------
-# Rows sit in bands. Each band has bus levels under its rows for sources,
-# drains and ring ties, and over them for gates. Nets in one brace share a
-# level, and must keep apart along it.
-proc band {name bottom half_h under over} {
-    global bus_pitch
-    set y [expr {$bottom + $bus_pitch * ([llength $under] - 1) + 0.7 + $half_h}]
-    set level [expr {$y - $half_h - 0.7}]
-    foreach nets $under {
-        foreach net $nets {bus ${name}_u/$net $level}
-        set level [expr {$level - $bus_pitch}]
-    }
-    set level [expr {$y + $half_h + 0.7}]
-    foreach nets $over {
-        foreach net $nets {bus ${name}_o/$net $level}
-        set level [expr {$level + $bus_pitch}]
-    }
-    return [list $y [expr {$level - $bus_pitch}]]
-}
-
-# The generator moves the gate contact with the width and length, so its
-# height is read back from the cell for the gate bar.
-set contact_y [dict create]
-proc mos {kind w l nf args} {
-    global contact_y
-    set cell [device $kind w $w l $l nf $nf guard 1 botc 0 {*}$args]
-    if {![dict exists $contact_y $cell]} {
-        lassign [half_size $cell] half_w half_h
-        set pitch [expr {(2 * $half_w - 1.14) / $nf}]
-        set gate_x [expr {-($nf / 2.0 - 0.5) * $pitch}]
-        load $cell
-        save $cell
-        load bias
-        select top cell
-        edit
-        set file [open $cell.mag]
-        set layer {}
-        set low 1e9
-        set high -1e9
-        set half 0
-        foreach line [split [read $file] \n] {
-            if {[regexp {^<< (\S+) >>} $line -> layer]} {continue}
-            if {$layer ne "metal1" || ![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {continue}
-            lassign [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]] x1 y1 x2 y2
-            if {$x1 <= $gate_x && $x2 >= $gate_x && $y1 > $w / 2.0} {
-                set low  [expr {min($low, $y1)}]
-                set high [expr {max($high, $y2)}]
-                set half [expr {max($half, ($x2 - $x1) / 2.0)}]
-            }
-        }
-        close $file
-        dict set contact_y $cell [list $low $high $half]
-    }
-    return $cell
-}
-
-# A plan entry is {stripe_nets gate_net ?fingers?}; a dummy has no gate net
-# and sits at a row end. The end units carry the ring contacts, and the ring
-# is the body.
-proc draw_row {band name kind w l x0 row_y plan body} {
-    global contact_y
-    set count [llength $plan]
-    set x $x0
-    for {set index 0} {$index < $count} {incr index} {
-        lassign [lindex $plan $index] nets gate fingers
-        if {$fingers eq ""} {set fingers 1}
-        set extra {}
-        if {$index == 0} {lappend extra viagl 100}
-        if {$index == $count - 1} {lappend extra viagr 100}
-        set cell [mos $kind $w $l $fingers {*}$extra]
-        lassign [half_size $cell] half_w half_h
-        set x [expr {$x + $half_w}]
-        place $cell $x $row_y ${name}$index
-        set pitch [expr {(2 * $half_w - 1.14) / $fingers}]
-
-        for {set stripe 0} {$stripe <= $fingers} {incr stripe} {
-            set stripe_x [expr {$x + ($stripe - $fingers / 2.0) * $pitch}]
-            drop ${band}_u/[lindex $nets $stripe] $stripe_x [expr {$row_y - 0.15}]
-        }
-
-        lassign [dict get $contact_y $cell] contact_low contact_high contact_half
-        set gate_end [expr {($fingers / 2.0 - 0.5) * $pitch + $contact_half}]
-        set bar_in  [expr {$row_y + $contact_low}]
-        set bar_out [expr {$row_y + $contact_high}]
-        if {$gate eq ""} {
-            # dummy gate to the ring contacts at the row end
-            set ring_x [expr {$index == 0 ? $x - $half_w - 0.085 : $x + $half_w + 0.085}]
-            rect metal1 [expr {min($ring_x, $x - $gate_end)}] $bar_in [expr {max($ring_x, $x + $gate_end)}] $bar_out
-            vwire metal1 [expr {$index == 0 ? $x - $half_w : $x + $half_w}] $row_y $bar_out 0.26
-        } else {
-            rect metal1 [expr {$x - $gate_end}] $bar_in [expr {$x + $gate_end}] $bar_out
-            drop ${band}_o/$gate $x $bar_out
-        }
-        if {$index == 0} {drop ${band}_u/$body [expr {$x - $half_w}] $row_y}
-        if {$index == $count - 1} {drop ${band}_u/$body [expr {$x + $half_w}] $row_y}
-        set x [expr {$x + $half_w}]
-    }
-    return $x
-}
+set bus_pitch 0.5
 
 set kinds {
     nlvt sky130_fd_pr__nfet_01v8_lvt
@@ -185,20 +38,20 @@ set kinds {
 set row_space 1.5
 set band_gap  2.0
 proc draw_band {name bottom x0 under over groups} {
-    global kinds row_space
+    global kinds row_space bus_pitch
     set half 0
     foreach group $groups {
         lassign $group - kind w l
         set cell [mos [dict get $kinds $kind] $w $l 1 viagl 100]
         set half [expr {max($half, [lindex [half_size $cell] 1])}]
     }
-    lassign [band $name $bottom $half $under $over] row_y top
+    lassign [band $name $bottom $half $under $over $bus_pitch $bus_pitch] row_y top
 
     set x $x0
     foreach group $groups {
         lassign $group group_name kind w l plan
         set body [expr {[string index $kind 0] eq "n" ? "VSS" : "VDD"}]
-        set x [draw_row $name $group_name [dict get $kinds $kind] $w $l $x $row_y $plan $body]
+        set x [draw_row $name $group_name [dict get $kinds $kind] $w $l 1 $x $row_y $plan $body]
         set x [expr {$x + $row_space}]
     }
     # The PMOS groups of a band share one VDD well, because separate wells
@@ -363,7 +216,7 @@ set resistors {
     {RBG   5.25  2 {0 VSS 2 vgsrc}}
 }
 set chold_x [expr {$x0 + 62.5 + 4.43}]
-lassign [band rs [expr {$top_nb + $band_gap}] 0 {rsrc foot2 sref_top sref sref_foot VDD vgsrc VSS} {}] res_bottom
+lassign [band rs [expr {$top_nb + $band_gap}] 0 {rsrc foot2 sref_top sref sref_foot VDD vgsrc VSS} {} $bus_pitch $bus_pitch] res_bottom
 set x [expr {$chold_x + 4.43 + $res_gap}]
 foreach entry $resistors {
     lassign $entry name segment_l count taps
@@ -428,10 +281,19 @@ set hold_edge [expr {$hold_y - $hold_half_y + 0.1}]
 # every spine beside it over the same height, which the script checks. The
 # capacitor taps end in the plates.
 set spines {}
+# A via2 stacked on a via1 breaks the via1 rules, so a spine must also miss
+# every drop on the buses that it taps.
 proc spine_checked {net x keys {extra {}}} {
-    global spines spine_x
+    global spines spine_x drops
     set ys $extra
-    foreach key $keys {lappend ys [bus_y $key]}
+    foreach key $keys {
+        lappend ys [bus_y $key]
+        if {[dict exists $drops $key]} {
+            foreach drop_x [dict get $drops $key] {
+                if {abs($drop_x - $x) < 0.5} {error "spine at $x lands on a drop of $key"}
+            }
+        }
+    }
     set low  [tcl::mathfunc::min {*}$ys]
     set high [tcl::mathfunc::max {*}$ys]
     foreach other $spines {

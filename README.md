@@ -93,7 +93,7 @@ needs the klayout module ($PYTHON_EXE).
 |---|---|
 | xschem | the five leaf schematics and symbols, two of them typed out by the gen_*.py scripts beside them |
 | spice | pictrio.spice, the hand-written top level |
-| layout | one Magic Tcl script a block, draw.tcl with the drawing procedures they share, and plot.py for the layout pictures |
+| layout | one Magic Tcl script a block, draw.tcl and rows.tcl with the drawing procedures they share, and plot.py for the layout pictures |
 | bench | one ngspice deck a bench, the load-loop start and the coupled-gate search that the gain, noise and offset decks include, and crossings.toml |
 | measure | tone amplitude, conversion gain, intercept and noise figure code called by the benches |
 | model | the Verilog-A model, its fit from block sweeps and the model bench |
