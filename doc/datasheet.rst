@@ -135,8 +135,9 @@ each IF pin with 1 pF and 10 kohm to VSS.
 5. Results
 ==========
 
-The table gives every row of the specification at each corner, from the clean-clone CI run at eabc99a (signoff
-run of signoff/pictrio.toml). Every block is its extracted layout with capacitance only.
+The table gives every row of the specification at each corner, from the clean-clone CI
+run at eabc99a (signoff run of signoff/pictrio.toml), which the run at c3d4d7e repeated
+to the last digit. Every block is its extracted layout with capacitance only.
 The intercept and the gain error are figures of the Verilog-A model, fitted in the same
 run from sweeps of the corner's own extracted blocks. A row with one figure is judged at
 tt only.
@@ -339,10 +340,9 @@ gate_window_error).
 =======
 
 Every block is drawn. The table gives the bounding boxes from the signoff runs of the
-blocks' own configurations in the clean-clone CI run at eabc99a (the transconductor in its own signoff run after
-its merge), where each has zero DRC errors and an LVS match.
-The top level is not drawn, so the IP's area is the sum of the blocks before routing
-between them.
+blocks' own configurations in the clean-clone CI run at c3d4d7e, where each has zero DRC
+errors and an LVS match. The top level is not drawn, so the IP's area is the sum of the
+blocks before the wiring between them.
 
 .. list-table::
    :header-rows: 1
@@ -392,8 +392,9 @@ between them.
 The table gives the supply power of each block with the LO at 0 dBm and the RF idle,
 averaged over 500 ns after 2 us, from bench/power_blocks.sp (`make power_blocks`, which
 feeds each block through its own 0 V source). The runs are signoff sim at each corner on
-main after the transconductor merge, with both drawn blocks extracted. The totals agree
-with the power of the conversion_gain runs within 0.1 mW.
+main after the transconductor merge, with the mixer core and transconductor extracted and
+the other blocks as schematics, and were not repeated with every block extracted. The
+totals agree with the power of the conversion_gain runs of that tree within 0.1 mW.
 
 .. list-table::
    :header-rows: 1
@@ -611,5 +612,9 @@ signoff/pending.
 
 The longest transient of CI, the measured pass of conversion_gain with the search ahead
 of it, simulates 1.80 us at ss_hot in 209 s on one thread (signoff sim on main after
-the transconductor merge, both drawn blocks extracted), about 116 s for each 1 us with a
-20 ps step, within the 5 minutes that the plan allows an extracted 1 us transient.
+the transconductor merge, mixer core and transconductor extracted), about 116 s for each
+1 us with a 20 ps step, within the 5 minutes that the plan allows an extracted 1 us
+transient. With every block extracted, in the clean-clone CI run at eabc99a with eight
+runs sharing the eight cores, each conversion_gain run took about 500 s to 575 s from its
+deck to its log, about 290 s to 320 s for each 1 us, and the EN-rising enable run (5 us)
+about 19 minutes. No single-thread timing was taken with every block extracted.

@@ -1138,7 +1138,9 @@ spec check 3295 s and its two faults 514 s. The EN-rising enable run at tt took 
 5 before the LO buffer, IF buffer and bias were extracted. That run ended in SIGNOFF FAIL
 only because the model_gain_error row, met at every corner with the bias extracted
 (+0.94 dB at ff_hot), still stood in the pending list. The 30 minute target stays
-missed (pending ci_time).
+missed (pending ci_time). The clean-clone run at c3d4d7e, after the pending list was
+corrected and the layout scripts shared their procedures, printed the same figures,
+took 4010 s (spec check 3394 s, faults 543 s) and ended in SIGNOFF OPEN.
 
 13. Model and intercept
 =======================

@@ -22,12 +22,15 @@ below VDD by moving the load gate bias VBP.
 
 ## Results
 
-The table gives the figures of a clean-clone `.ci/run` at commit eabc99a, from
-`signoff run signoff/pictrio.toml`, at the typical corner (tt, 1.35 V, 27 C) unless a row
-names a corner. Every block is its extracted layout (capacitance only); IIP3 and the gain
-error are figures of the Verilog-A model fitted at each corner. Later commits change
-documents, the pending list and the `make sim` target, which CI does not call. The figures at every corner are in
-doc/datasheet.rst, and each open row with its reason in signoff/pending.
+The table gives the figures of clean-clone `.ci/run`s at commits eabc99a and c3d4d7e,
+which printed the same figures, from `signoff run signoff/pictrio.toml`, at the typical
+corner (tt, 1.35 V, 27 C) unless a row names a corner. Between the two commits only
+documents, the pending list, the `make sim` target and the structure of the layout
+scripts changed, with the drawn geometry unchanged. The run at c3d4d7e took 4010 s and
+ended in SIGNOFF OPEN for pictrio and the transconductor and SIGNOFF PASS for the other
+four blocks. Every block is its extracted layout (capacitance only); IIP3 and the gain
+error are figures of the Verilog-A model fitted at each corner. The figures at every
+corner are in doc/datasheet.rst, and each open row with its reason in signoff/pending.
 
 | Figure | Limit | Figure (every block extracted) |
 |---|---|---|
