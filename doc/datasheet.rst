@@ -565,8 +565,9 @@ intercept.
 EN low opens the bias reference and pulls every block's bias to its off state. The IP
 then draws 0.0011 uA at tt and at most 0.080 uA at ff_hot (enable bench, EN low, LO idle).
 With the LO running, EN rising brings every bias point within 2 % after 1.71 us at tt.
-The same run at ss_hot read 4.41 us and at ss_cold 2.81 us (make ready_corners, core alone
-extracted, listed as ready_ss_hot).
+The same run at ss_hot read 4.41 us and at ss_cold 2.81 us (stretch row ready_corners in
+the clean-clone CI run at e34c46e, core alone extracted, now `make ready_corners`, listed
+as ready_ss_hot).
 
 At power-up with EN high, SETTLE holds the fast-settle switches closed while VDD rises and
 until the load loop has settled. The table gives the bias error 2 us after supply ramps
