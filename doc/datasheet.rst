@@ -45,7 +45,9 @@ The IP has the following pins.
      - 1.26 V to 1.44 V, nominal 1.35 V
    * - EN
      - input
-     - high enables; low leaves the IP drawing at most 1 uA at typical
+     - High enables. Low leaves a part that has not been enabled since power-up drawing
+       at most 1 uA at typical. After EN falls from operation, the current reaches that
+       level only once the coupled pair gates have discharged.
    * - RFP, RFN
      - input
      - 1452 MHz from a 100 ohm differential source, AC-coupled on chip
@@ -137,7 +139,10 @@ each IF pin with 1 pF and 10 kohm to VSS.
 
 The table gives every row of the specification at each corner, from the clean-clone CI
 run at eabc99a (signoff run of signoff/pictrio.toml), which the run at c3d4d7e repeated
-to the last digit. Every block is its extracted layout with capacitance only.
+to the last digit. The gains hold for a part enabled at the supply where it runs. A
+supply change after SETTLE has fallen moves the coupled pair gates off their bias and
+lowers the gain below the table's figures, until EN is cycled. Every block is its
+extracted layout with capacitance only.
 The intercept and the gain error are figures of the Verilog-A model, fitted in the same
 run from sweeps of the corner's own extracted blocks. A row with one figure is judged at
 tt only.
@@ -237,14 +242,14 @@ tt only.
      - 59.1 deg
      - 62.1 deg
      - extracted
-   * - Supply current with EN low
+   * - Supply current with EN low, never enabled since power-up
      - max 1 uA
      - 0.0011 uA
      - 0.0003 uA
      - 0.0066 uA
      - 0.080 uA
      - extracted
-   * - Ready time after EN rises, LO running
+   * - Bias points within 2 % after EN rises, LO running
      - max 3 us
      - 1.71 us
      -
@@ -474,7 +479,8 @@ run and printed by CI.
        to 139 mV off their searched state in the window, a 1 us supply ramp 42.6 % off at
        ss_cold, SETTLE held 90 us to 168 us after power-up, the SETTLE window that can
        stick, no SETTLE latch, the VBG headroom and IF level at the corners, LO duty
-       error up to 3.52 %, and the ready time at ss_hot (4.41 us).
+       error up to 3.52 %, and the bias points within 2 % only 4.41 us after EN rises at
+       ss_hot.
    * - ci_time
      - CI took 3888 s on 8 cores against the 30 minute target.
 
@@ -562,12 +568,18 @@ intercept.
 11. Enable and start-up
 =======================
 
-EN low opens the bias reference and pulls every block's bias to its off state. The IP
-then draws 0.0011 uA at tt and at most 0.080 uA at ff_hot (enable bench, EN low, LO idle).
+EN low opens the bias reference and pulls every block's bias to its off state. A part
+that has not been enabled since power-up then draws 0.0011 uA at tt and at most
+0.080 uA at ff_hot (enable bench, EN low from the start, LO idle). After EN falls from
+operation the pairs keep conducting on the charge held by their coupled gates, so the
+1 uA figure fails at typical until that charge has leaked away through the
+pseudo-resistors.
+
 With the LO running, EN rising brings every bias point within 2 % after 1.71 us at tt.
-The same run at ss_hot read 4.41 us and at ss_cold 2.81 us (stretch row ready_corners in
-the clean-clone CI run at e34c46e, core alone extracted, now `make ready_corners`, listed
-as ready_ss_hot).
+The IF is passed only once SETTLE falls, which comes later, and at tt the IF is not yet
+passed 3 us after EN rises. The same bench read 4.41 us at ss_hot and 2.81 us at ss_cold
+for the bias points (stretch row ready_corners in the clean-clone CI run at e34c46e, core
+alone extracted, now `make ready_corners`, listed as ready_ss_hot).
 
 At power-up with EN high, SETTLE holds the fast-settle switches closed while VDD rises and
 until the load loop has settled. The table gives the bias error 2 us after supply ramps

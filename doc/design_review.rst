@@ -283,3 +283,9 @@ bench, figure or test that covers it.
      - The risk now names the interaction between the paths at RF, which the 5 degree
        transistor run covers.
      - quadrature plan section 6; not built
+   * - D1
+     - low
+     - The documents stated the EN-low current, the ready time and the gains beyond what
+       the benches hold: after EN falls, before SETTLE falls, and after a supply change.
+     - Documents narrowed; circuit unchanged.
+     - no bench runs these cases

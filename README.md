@@ -35,7 +35,7 @@ corner are in doc/datasheet.rst, and each open row with its reason in signoff/pe
 | Figure | Limit | Figure (every block extracted) |
 |---|---|---|
 | Conversion gain | at least 13 dB | 17.80 dB |
-| Conversion gain, worst corner and supply end | at least 10 dB | 12.96 dB at ff_hot and 1.26 V (up to 19.92 dB at ss_cold and 1.26 V) |
+| Conversion gain, worst corner and supply end (part enabled at that supply) | at least 10 dB | 12.96 dB at ff_hot and 1.26 V (up to 19.92 dB at ss_cold and 1.26 V) |
 | Conversion gain over 10 mismatch samples (stretch, `make gain_mismatch`) | at least 13 dB | 18.53 dB lowest (core alone extracted, CI run at e34c46e) |
 | SSB noise figure (estimate from 16 frozen LO phases) | at most 15 dB | 14.94 dB at tt, 17.86 dB at ff_hot, not met (pending) |
 | IIP3 (model) | at least -8 dBm | -12.94 dBm at tt, -14.29 dBm at ss_hot, not met (pending) |
@@ -46,8 +46,8 @@ corner are in doc/datasheet.rst, and each open row with its reason in signoff/pe
 | LO buffer bias error after the same ramp, worst corner | at most 2 % | 0.0013 % at ss_cold |
 | LO buffer loop phase margin, worst corner | at least 45 deg | 86.5 deg at ss_cold |
 | Load loop phase margin with the LO running, worst corner | at least 45 deg | 58.9 deg at tt |
-| Supply current with EN low | at most 1 uA | 0.0011 uA (0.080 uA at ff_hot, printed only) |
-| Ready time after EN rises with the LO running | at most 3 us | 1.71 us |
+| Supply current with EN low, never enabled since power-up | at most 1 uA | 0.0011 uA (0.080 uA at ff_hot, printed only) |
+| Bias points within 2 % after EN rises, LO running | at most 3 us | 1.71 us |
 
 Each block also has a configuration of its own, which checks DRC, LVS and one figure of
 the extracted block. All five have zero DRC errors and an LVS match.
