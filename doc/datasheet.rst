@@ -576,9 +576,10 @@ operation the pairs keep conducting on the charge held by their coupled gates, s
 pseudo-resistors.
 
 With the LO running, EN rising brings every bias point within 2 % after 1.71 us at tt.
-The IF is passed only once SETTLE falls, which comes later, and at tt the IF is not yet
-passed 3 us after EN rises. The same bench read 4.41 us at ss_hot and 2.81 us at ss_cold
-for the bias points (stretch row ready_corners in the clean-clone CI run at e34c46e, core
+The IF is passed only once SETTLE falls, which came 3.37 us after EN rose at tt
+(enable bench settle_us in the clean-clone CI run at 36fd9bf, every block extracted,
+whose bias points took the same 1.71 us). The bias points took 4.41 us at ss_hot and
+2.81 us at ss_cold (stretch row ready_corners in the clean-clone CI run at e34c46e, core
 alone extracted, now `make ready_corners`, listed as ready_ss_hot).
 
 At power-up with EN high, SETTLE holds the fast-settle switches closed while VDD rises and
