@@ -482,7 +482,9 @@ run and printed by CI.
        error up to 3.52 %, and the bias points within 2 % only 4.41 us after EN rises at
        ss_hot.
    * - ci_time
-     - CI took 3888 s on 8 cores against the 30 minute target.
+     - With every block extracted, the clean-clone CI runs from eabc99a to 83876ff took
+       3599 s to 4680 s on 8 cores, and the landing check at 3e122ff 3457 s, against the
+       30 minute target.
 
 9. Curves
 =========
